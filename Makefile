@@ -1,0 +1,43 @@
+# Soalume build and test
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup model sequencer test pytest signoff demo clean
+
+all: sequencer model
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+sequencer: build/spice/soalume_sequencer.sp
+
+model: build/model/soalume.osdi
+
+build/model/soalume.osdi: model/soalume.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+build/rtl/soalume_sequencer.v: rtl/soalume_sequencer.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+
+build/spice/soalume_sequencer.sp: build/rtl/soalume_sequencer.v soalume/netlist.py
+	mkdir -p build/spice
+	$(PYTHON) -m soalume.netlist $< -o $@
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+demo: all
+	signoff sim signoff/soalume.toml function --corner tt
+	$(PYTHON) -m soalume.show build/signoff/soalume.sim.function/spec/function/tt/function.dat
+
+clean:
+	rm -rf build

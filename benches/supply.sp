@@ -1,0 +1,42 @@
+* Soalume supply current at a 1 uA mean, after wake-up
+.include benches/lib/fixture.sp
+.include spice/soalume_top.sp
+
+.param imean=1u
+.param code=7
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd pdsource pd 1k
+xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
+xreference vdd iref iref_source iref=1u
+
+xdiodes in0 in1 in2 in3 in4 in5 in6 in7 0 diodes
+ilight0 in0 0 {1.2*imean}
+ilight1 in1 0 {0.8*imean}
+ilight2 in2 0 {1.2*imean}
+ilight3 in3 0 {0.8*imean}
+ilight4 in4 0 {1.2*imean}
+ilight5 in5 0 {0.8*imean}
+ilight6 in6 0 {1.2*imean}
+ilight7 in7 0 {0.8*imean}
+
+xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
++ out0 out1 out2 out3 out4 out5 out6 out7 bgood soalume_top
+xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
+
+.options method=gear
+.tran 2n 14u
+.meas tran isupply avg i(vsupply) from=10u to=14u
+.meas tran ready find v(bgood) at=10u
+
+.control
+save i(vsupply) v(bgood)
+run
+let idd_ua = -isupply*1e6
+let bgood_high = ready > vdd/2
+echo "idd_ua = $&idd_ua"
+echo "bgood_at_10us = $&bgood_high"
+.endc
+.end

@@ -1,0 +1,48 @@
+* Soalume wake-up testbench: PD falls with a fixed pattern, two channels 5 % from the mean
+.include benches/lib/fixture.sp
+.include spice/soalume_top.sp
+
+.param imean=1u
+.param code=7
+.param tu={1e-6*max(1, 1e-6/imean)}
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vpd pdsource 0 pwl(0 {vdd} {tu} {vdd} {tu+2e-9} 0)
+rpd pdsource pd 1k
+xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
+xreference vdd iref iref_source iref=1u
+
+xdiodes in0 in1 in2 in3 in4 in5 in6 in7 0 diodes
+vsense0 in0 light0 0
+ilight0 light0 0 {1.2*imean}
+vsense1 in1 light1 0
+ilight1 light1 0 {0.8*imean}
+vsense2 in2 light2 0
+ilight2 light2 0 {1.05*imean}
+vsense3 in3 light3 0
+ilight3 light3 0 {0.95*imean}
+vsense4 in4 light4 0
+ilight4 light4 0 {1.2*imean}
+vsense5 in5 light5 0
+ilight5 light5 0 {0.8*imean}
+vsense6 in6 light6 0
+ilight6 light6 0 {1.05*imean}
+vsense7 in7 light7 0
+ilight7 light7 0 {0.95*imean}
+
+xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
++ out0 out1 out2 out3 out4 out5 out6 out7 bgood soalume_top
+xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
+
+.options method=gear
+.tran 2n {10*tu}
+
+.control
+save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
++ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(bgood) v(pd)
+run
+wrdata wakeup.dat i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
++ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(bgood) v(pd)
+.endc
+.end

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, each hunting one kind of fault:
+ordinary operation, limits and mode changes, and the budgets. Each case below was worked through with the
+kit's numbers, and the plan was changed as shown before design began. A second reading of the plan added the
+cases S1 to S3. No requirement was eased. The last column names the run that covers each case and gives its
+result; a result marked *schematic* came from transistor-level simulation of the schematic netlists with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 28 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and result
+   * - R1
+     - serious
+     - A common-source regulation amplifier with a current-source load has a gain of 30 to 300. The pin pole
+       (common-gate gm against 2 pF) runs from about 15 krad/s at 1 nA to about 100 Mrad/s at 7.5 uA and
+       meets the amplifier pole inside that range, where 45 degrees needs a loop gain of 6.8 or less. A gain of
+       60 gave about 30 degrees at 100 nA and 20 degrees at 7.5 uA. A dominant amplifier pole would need about
+       1 nF a channel.
+     - Loop gain held at about 5 or less wherever the two poles lie within a decade, with no compensation
+       capacitor on the amplifier output.
+     - ``stability`` at 1 nA, 10 nA, 100 nA, 1 uA and 7.5 uA, every corner, loop broken at the
+       ``soalume_rgcamp`` output. RESULT_R1
+   * - R2
+     - serious
+     - The timer stayed enabled in power-down, because PD cleared ``ready`` and ``osc_en`` followed. The ring
+       then floats through mid-rail on leakage and the first clock gate draws tens of uA at ff_hot.
+     - ``osc_en`` is PD low, bias_ok high and ``ready`` low. A disabled ring is parked at the rails with its
+       clock output low, and no gate-driving node floats in power-down.
+     - ``powerdown`` transient at ff_hot, IREF fed and IREF open, with the clock, ``osc_en``, bias_ok and
+       the eight comparator outputs measured against VSS (row ``powerdown_rails``). RESULT_R2
+   * - R3
+     - serious
+     - The wake-up budget left out the channels' turn-on from their clamps (1 pC on each pin, about 2.7 pC on
+       each mirror gate, the charge on SUM) and the time the timer runs on its 30 nA floor. The estimate came
+       to 5.3 us at ss_cold against 5 us.
+     - Turn-on added to the budget (3.3 us typical, 4.3 us at ss_cold), the PMOS area cut from 250 to
+       180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
+       0.1 us.
+     - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
+       (row ``wakeup_false_edges_range``). RESULT_R3
+   * - R4
+     - serious
+     - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
+       net current into node C is zero and grows only at the mirror's pace, which gave 0.68 us at tt and up to
+       0.92 us at ff_hot before extraction.
+     - One combined response, with the mirror time constant near 0.27 us at tt and node C at 20 fF or less.
+     - ``delay`` at every corner. RESULT_R4
+   * - R5
+     - serious where IREF comes from VDD
+     - IREF was sunk to VSS in power-down, so a reference fed from VDD kept flowing (0.8 uA to 1.2 uA), and the
+       logic's leakage had been read at 100 C and 1.95 V. Together 1.4 uA to 1.9 uA against 2 uA.
+     - IREF is high impedance in power-down, PMOS cascode gates go to VDD, and the logic is budgeted at 105 C.
+     - ``powerdown`` at ff_hot with IREF fed from VDD through a PMOS current source that runs out of
+       compliance (rows ``powerdown_current`` and its stretch row). RESULT_R5
+   * - R6
+     - minor
+     - With code 8 nominal and a step of 0.08 units the trip ratio ran from +8.7 % to -6.5 % with steps of
+       1.17 % to 0.88 %, so quantisation reached 0.58 %. A 1 % LSB device at the unit's length fell into the
+       kit's narrow-width bins.
+     - Code 7 nominal, about -7.5 % to +7.5 %, step 1.0 % to 1.1 %, trim segments made of unit fingers with
+       the LSB as a series stack.
+     - ``trim`` at every corner, with the 16-code sweep on transistors at 27 C and 1.8 V (rows
+       ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``). RESULT_R6
+   * - R7
+     - minor
+     - A hysteresis of 0.1 % is about the rms noise current at node C over the mirror bandwidth, so a slow
+       crossing chatters, and an encoder counts each extra edge as a step.
+     - A switched copy of the mean gives 0.5 % to 0.8 % full width, at least four times the rms noise from a
+       ``.noise`` run. The error row keeps the worse edge.
+     - ``mismatch`` at every corner (row ``hysteresis``) and the core noise testbench. RESULT_R7
+   * - R8
+     - minor
+     - The test codes were balanced. With seven channels lit at 1.2 and one at 0.8 the mean is 1.15, so the lit
+       channels sit only 4.35 % above the threshold.
+     - Codes with 1, 4 and 7 of 8 channels lit. Every channel 20 % from the resulting mean is possible for
+       1 and 4 lit channels only. With 7 lit, the dark channel would need a negative current, so the bench
+       gives it 0.2 of the mean and the lit channels sit 11.4 % above the mean.
+     - ``function`` and ``pattern``. RESULT_R8
+   * - R9
+     - minor
+     - The headroom line used the amplifier's gate voltage at 100 nA. At its own 0.5 uA the pin is near
+       0.47 V at ss_cold, which leaves 0.14 V for the common-gate device at 7.5 uA.
+     - Common-gate W/L of 10 or more. Above about 6 uA at ss_cold the device may leave saturation, which
+       costs input impedance but not accuracy.
+     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. RESULT_R9
+   * - R10
+     - minor
+     - The mismatch budget used gm/I of 11 V^-1 where the kit gives 12 to 15 V^-1.
+     - Budgeted at 13 V^-1, 1.6 % in total. The 1 % stretch needs about 550 um^2 a PMOS device, which breaks
+       the decision delay.
+     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). RESULT_R10
+   * - R11
+     - minor
+     - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
+     - About 100 CPU minutes, 15 minutes on 8 cores.
+     - CI wall time of each landing, in the README. RESULT_R11
+   * - S1
+     - serious
+     - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
+       (about 0.4 us), so BGOOD could rise while bits near the mean still move, and no wake-up row ran there.
+     - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
+       channels only 5 % from the mean.
+     - ``wakeup`` (row ``wakeup_false_edges_range``). RESULT_S1
+   * - S2
+     - minor
+     - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass
+       while half the range is missing.
+     - All 16 codes are swept on transistors inside the trim bench, with rows on both step ends and both
+       range ends.
+     - ``trim`` (rows ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``).
+       RESULT_S2
+   * - S3
+     - serious
+     - In power-down the mirror gate sits at VDD, and at wake-up its 2.7 pC could leave only through the
+       photocurrent, 1.7 us at 1 uA, while the timer runs on its floor. That breaks the 5 us wake-up.
+     - The mirror gate gets its own short discharge path at wake-up.
+     - ``wakeup`` at ss_cold and the front-end wake-up testbench. RESULT_S3

@@ -1,0 +1,1 @@
+"""Soalume measurement and netlist code."""

@@ -1,0 +1,101 @@
+"""Figures of the plain benches, read from the data files that the decks write.
+
+Run after a deck as `python3 -m soalume.bench KIND`, in the run folder named by SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from .measure import MeasureError, bit_errors, crossings, decision_delays, read_wrdata, trip_ratio, worst
+
+CHANNELS = range(8)
+
+
+def _vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def _path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def _traces(name):
+    names = (["time"] + [f"i{k}" for k in CHANNELS] + [f"out{k}" for k in CHANNELS]
+             + ["bgood", "pd"])
+    data = read_wrdata(_path(name), names)
+    currents = np.array([data[f"i{k}"] for k in CHANNELS])
+    outputs = np.array([data[f"out{k}"] for k in CHANNELS])
+    return data, currents, outputs
+
+
+def function(settle, name="function.dat"):
+    data, currents, outputs = _traces(name)
+    errors, checks = bit_errors(data["time"], currents, outputs, data["bgood"], _vdd(), settle)
+    if checks == 0:
+        raise MeasureError("no code was checked after BGOOD")
+    return {"errors": errors, "checks": checks}
+
+
+def wakeup(settle):
+    vdd = _vdd()
+    data, currents, outputs = _traces("wakeup.dat")
+    falls = crossings(data["time"], data["pd"], 0.5 * vdd, -1)
+    if falls.size != 1:
+        raise MeasureError("the wake-up run needs exactly one falling PD edge")
+    edges, _ = bit_errors(data["time"], currents, outputs, data["bgood"], vdd, settle)
+    rises = crossings(data["time"], data["bgood"], 0.5 * vdd, 1)
+    figures = {"false_edges": edges}
+    if rises.size:
+        figures["wake_us"] = (rises[0] - falls[0]) * 1e6
+    else:
+        figures["wake_us"] = (data["time"][-1] - falls[0]) * 1e6
+        figures["bgood_missing"] = 1
+    return figures
+
+
+def delay():
+    vdd = _vdd()
+    data = read_wrdata(_path("delay.dat"), ["time", "i3", "out3"])
+    level = 0.5 * (data["i3"].min() + data["i3"].max())
+    rising, falling = decision_delays(data["time"], data["i3"], level, data["out3"], 0.5 * vdd)
+    rise, fall = max(rising) * 1e6, max(falling) * 1e6
+    return {"decision_rise_us": rise, "decision_fall_us": fall, "decision_us": worst([rise, fall])}
+
+
+SETTLE = 20e-6
+
+
+def trip():
+    vdd = _vdd()
+    data = read_wrdata(_path("trip.dat"), ["time", "ratio", "cmp0"])
+    keep = data["time"] >= SETTLE
+    trips = trip_ratio(data["time"][keep], data["ratio"][keep], data["cmp0"][keep], 0.5 * vdd)
+    return {"trip_up": trips.rising, "trip_down": trips.falling,
+            "trip_pct": (trips.centre - 1.0) * 100.0,
+            "hysteresis_pct": (trips.rising - trips.falling) * 100.0}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
+             "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip}
+    if len(argv) != 1 or argv[0] not in kinds:
+        print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = kinds[argv[0]]()
+    except MeasureError as error:
+        print(f"soalume.bench {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+"""Verilog-A model against the transistors, run as the command of the model bench.
+
+Block simulations at the corner give the model its parameters: copy gains and the mirror's time
+constant from one front end, threshold ratio, trim step and hysteresis from the core, and offset from
+one comparator. The model's trip ratio of channel 0 is then set against the transistors' trip ratio
+of the whole analog section at the same corner.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, crossings, read_wrdata, trip_ratio, worst
+from .trim import IMEAN, Window, deck, environment, simulate, stimulus, window_trips
+
+OSDI = Path("build/model/soalume.osdi")
+CODE = 7
+
+BIAS = """.include {root}/benches/lib/fixture.sp
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 0.5
+xpd pd pin_drive level=0
+xreference vdd iref iref_source iref=1u
+xbias vdd 0 iref pd pda pdb vbn vbp vbpc vbnc ifloor bias_ok soalume_bias
+vfloor ifloor 0 {{vdd/2}}
+"""
+
+CORE = """xcore vdd 0 sum t0 t1 t2 t3 t4 t5 t6 t7 h0 h1 h2 h3 h4 h5 h6 h7 tmr vbnc
++ trim0 trim1 trim2 trim3 pda soalume_core
+vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim2 trim2 0 {{vdd}}
+vtrim3 trim3 0 0
+vt0 t0 0 {{vdd/2}}
+vh0 h0 0 {{vdd/2}}
+vtmr tmr 0 {{vdd/2}}
+vothers others 0 {{vdd/2}}
+""" + "".join(f"rt{k} t{k} others 1\nrh{k} h{k} others 1\n" for k in range(1, 8))
+
+FRONT_END = """* front end: copy gains and mirror settling
+{bias}{core}
+xdiode in 0 pd_model iph=0
+ilight in 0 pwl(0 1u 20u 1u 20.01u 1.2u)
+xamplifier vdd 0 in gate vbp soalume_rgcamp
+xinput vdd 0 in gate c1 c2 vbpc pda pdb soalume_input
+vcopy1 c1 0 {{vdd/2}}
+vcopy2 c2 sum 0
+isum 0 sum 7u
+.control
+tran 5n 30u
+wrdata {folder}/front_end.dat i(vcopy1) i(vcopy2)
+.endc
+.end
+"""
+
+CORE_CODES = """* core: threshold ratio for every code, and the hysteresis copy
+{bias}{core}
+isum 0 sum 8u
+.control
+set appendwrite
+{codes}
+.endc
+.end
+"""
+
+COMPARE = """* comparator: offset of node C
+{bias}
+xcompare vdd 0 c h out vbn vbp pda pdb soalume_compare
+rh h 0 1g
+ithreshold c 0 1u
+isource 0 c 1u
+.control
+dc isource 0.98u 1.02u 0.1n
+wrdata {folder}/compare_up.dat v(out)
+dc isource 1.02u 0.98u -0.1n
+wrdata {folder}/compare_down.dat v(out)
+.endc
+.end
+"""
+
+MODEL = """* Verilog-A model: channel 0 ramps against seven channels at the mean
+.model soalume soalume_model gain1={gain1:.6g} gain2={gain2:.6g} average={average:.6g} step={step:.6g}
++ code={code} hysteresis={hysteresis:.6g} offset={offset:.6g} tau={tau:.6g} vdd={vdd:.6g}
+.temp {temp:g}
+nmodel in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 0 soalume
+vsense0 in0 light0 0
+{light}
+""" + "".join(f"ilight{k} in{k} 0 {IMEAN:g}\n" for k in range(1, 8)) + """.options method=gear
+.tran 0.1u {stop:.9e} 0 0.2u
+.control
+pre_osdi {osdi}
+save i(vsense0) v(out0)
+run
+let ratio = 8*i(vsense0)/(i(vsense0)+{rest:g})
+wrdata {data} ratio v(out0)
+.endc
+.end
+"""
+
+# the slow ramp of the trim bench's corner check, about code 7's nominal trip
+RAMP = [Window(7, 1.0, 0.025, 1000e-6)]
+
+
+def front_end(folder):
+    data = read_wrdata(folder / "front_end.dat", ["time", "copy1", "copy2"])
+    time, copy1, copy2 = data["time"], np.abs(data["copy1"]), np.abs(data["copy2"])
+    before = time < 19.9e-6
+    gain1 = float(copy1[before][-1] / 1e-6)
+    gain2 = float(copy2[before][-1] / 1e-6)
+    start, final = copy1[before][-1], copy1[-1]
+    if not final > start:
+        raise MeasureError("copy 1 does not follow the light step")
+    settled = crossings(time, copy1, start + 0.632 * (final - start), 1)
+    settled = settled[settled > 20e-6]
+    if settled.size == 0:
+        raise MeasureError("copy 1 never reaches 63 % of its step")
+    return gain1, gain2, float(settled[0] - 20e-6)
+
+
+def core(folder):
+    data = read_wrdata(folder / "core.dat", ["sweep", "threshold", "hysteresis"])
+    if data["threshold"].size != 16:
+        raise MeasureError(f"core.dat holds {data['threshold'].size} codes, not 16")
+    ratio = np.abs(data["threshold"]) / 1e-6
+    codes = np.arange(16) - CODE
+    slope, intercept = np.polyfit(codes, 1.0 / ratio, 1)
+    average = 1.0 / intercept
+    step = slope * average
+    hysteresis = float(abs(data["hysteresis"][CODE]) / abs(data["threshold"][CODE]))
+    return float(average), float(step), hysteresis
+
+
+def compare(folder, vdd):
+    up = read_wrdata(folder / "compare_up.dat", ["sweep", "out"])
+    down = read_wrdata(folder / "compare_down.dat", ["sweep", "out"])
+    sweep = np.concatenate([up["sweep"], down["sweep"]])
+    order = np.arange(sweep.size, dtype=float)
+    trips = trip_ratio(order, sweep / 1e-6, np.concatenate([up["out"], down["out"]]), 0.5 * vdd)
+    return trips.centre - 1.0
+
+
+def main():
+    try:
+        root = Path.cwd().resolve()
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+        osdi = root / OSDI
+        if not osdi.is_file():
+            raise MeasureError(f"{OSDI} is missing; run make first")
+        head = f".include {header}\n.include {netlist}\n"
+        bias = BIAS.format(root=root)
+        core_text = CORE.format()
+
+        simulate("front_end", head + FRONT_END.format(bias=bias, core=core_text, folder=folder), folder, temp)
+        gain1, gain2, tau = front_end(folder)
+
+        codes = []
+        for code in range(16):
+            codes += [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0.0}" for bit in range(4)]
+            codes += ["dc isum 8e-6 8e-6 1e-6", f"wrdata {folder / 'core.dat'} i(vt0) i(vh0)"]
+        simulate("core", head + CORE_CODES.format(bias=bias, core=core_text, codes="\n".join(codes)),
+                 folder, temp)
+        average, step, hysteresis = core(folder)
+
+        simulate("compare", head + COMPARE.format(bias=bias, folder=folder), folder, temp)
+        offset = compare(folder, vdd)
+
+        light, stop = stimulus(RAMP, vdd)
+        light = light.splitlines()[0]
+        simulate("model", MODEL.format(gain1=gain1, gain2=gain2, average=average, step=step, code=7,
+                                       hysteresis=hysteresis, offset=offset, tau=tau, vdd=vdd, osdi=osdi,
+                                       light=light, stop=stop, rest=7 * IMEAN, temp=temp,
+                                       data=folder / "model.dat"), folder, temp)
+        model = window_trips(folder / "model.dat", RAMP, vdd)[0]
+
+        simulate("transistors", deck("transistors, code 7", header, netlist, RAMP, vdd,
+                                     folder / "transistors.dat"), folder, temp)
+        transistors = window_trips(folder / "transistors.dat", RAMP, vdd)[0]
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"soalume.model: {error}", file=sys.stderr)
+        return 1
+
+    parameters = {"gain1": gain1, "gain2": gain2, "average": average, "step_pct": step * 100,
+                  "hysteresis_pct": hysteresis * 100, "offset_pct": offset * 100, "tau_us": tau * 1e6}
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_trip_pct = {(model.centre - 1) * 100:.4f}")
+    print(f"transistor_trip_pct = {(transistors.centre - 1) * 100:.4f}")
+    difference = worst([model.rising - transistors.rising, model.falling - transistors.falling])
+    print(f"agreement_pp = {abs(difference) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+* soalume_timer: current-starved ring oscillator with a fixed RC delay
+.subckt soalume_timer VDD VSS ISTARVE EN CLK
+
+* input diode, cut off and pulled low while parked
+XSWD vdds enlb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, small drop at 7.5 uA
+XDIN ISTARVE ISTARVE vdds VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps headroom at 7.5 uA
+XCLI ISTARVE enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, low leakage length
+
+* NMOS bias from a half copy of the input. The copy has its own supply
+* switch, because a shared one leaves a path from the parked nb through
+* both PMOS into the ISTARVE clamp.
+XSWC vdds2 enlb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, small drop at 3.75 uA
+XCPY nb ISTARVE vdds2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half copy of the input
+XDNB nb nb nbs VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two starver widths
+XSWNB nbs en2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, no drop
+XPKNB nb en2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks NMOS starvers fully on
+
+* PMOS bias from a copy of the NMOS bias
+XCPN pb nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half copy of the NMOS bias
+XDPB pb pb pbs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one starver width
+XSWPB pbs enlb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, no drop
+XPKPB pb enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks PMOS starvers fully on
+
+* ring, stage 0 is a NAND with the latched enable
+XR0_SP r0p pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR0_P1 n0 n4d r0p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR0_P2 n0 en2 r0p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR0_N1 n0 n4d r0a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR0_N2 r0a en2 r0n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR0_SN r0n nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR1_SP r1p pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR1_P n1 n0 r1p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR1_N n1 n0 r1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR1_SN r1n nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR2_SP r2p pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR2_P n2 n1 r2p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR2_N n2 n1 r2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR2_SN r2n nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR3_SP r3p pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR3_P n3 n2 r3p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR3_N n3 n2 r3n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR3_SN r3n nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR4_SP r4p pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+XR4_P n4 n3 r4p VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
+XR4_N n4 n3 r4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XR4_SN r4n nb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starver, about a third of the input
+
+* The RC delay adds about 15 ns a period whatever the current, which keeps
+* the period near 25 ns at 7.5 uA. A current limiter tracked the corners far
+* worse.
+XD1_N d1 n4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar on slow edges
+XD1_P d1 n4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar on slow edges
+XD2_N d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the RC, unstarved
+XD2_P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the RC, long for leakage
+XRD d2 n4d VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ about 42 kOhm
+XCD n4d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, linear
+
+* Enable latch, open only while n0 is high. A stop that arrives in the
+* clock's high phase waits for the ring's own falling edge, and every
+* parking control follows the latch, so no runt is cut from CLK.
+XLT_N EN n0 enl VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
+XLT_P EN n1 enl VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
+XLI_N enlb enl VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
+XLI_P enlb enl VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
+XLK_N enl enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pass gate wins
+XLK_P enl enlb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pass gate wins
+XE2_N en2 enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
+XE2_P en2 enlb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
+
+* clock buffer, low while parked
+XB1_N b1 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough to keep n1 light
+XB1_P b1 n1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough to keep n1 light
+XB2_N CLK b1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight clock pins and wire
+XB2_P CLK b1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight clock pins, long for leakage
+.ends soalume_timer
