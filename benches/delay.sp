@@ -32,7 +32,9 @@ ilight7 light7 0 {imean}
 
 xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 + out0 out1 out2 out3 out4 out5 out6 out7 bgood soalume_top
-xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
+* the pin loads run from their own supply, so that the macro's current is measured alone
+vloads loadsupply 0 {vdd}
+xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
 .tran 2n 17u

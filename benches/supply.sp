@@ -24,18 +24,20 @@ ilight7 in7 0 {0.8*imean}
 
 xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 + out0 out1 out2 out3 out4 out5 out6 out7 bgood soalume_top
-xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
+* the pin loads run from their own supply, so that the macro's current is measured alone
+vloads loadsupply 0 {vdd}
+xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
 .tran 2n 14u
-.meas tran isupply avg i(vsupply) from=10u to=14u
-.meas tran ready find v(bgood) at=10u
 
 .control
 save i(vsupply) v(bgood)
 run
+meas tran isupply avg i(vsupply) from=10u to=14u
+meas tran ready find v(bgood) at=10u
 let idd_ua = -isupply*1e6
-let bgood_high = ready > vdd/2
+let bgood_high = ready > 0.9
 echo "idd_ua = $&idd_ua"
 echo "bgood_at_10us = $&bgood_high"
 .endc

@@ -65,13 +65,13 @@ XOKN_N okn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.
 XOKN_P okn VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1/7 of VBP branch, presence only
 XCLOKN okn pdb_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against ff_hot off leakage
 
-* boost enable, awake with IREF present
-XBEN_N1 boost_en okn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
-XBEN_N2 boost_en pda_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
-XBEN_P1 ben1 okn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
-XBEN_P2 boost_en pda_bias ben1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
-XBENI_N boost_en_b boost_en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XBENI_P boost_en_b boost_en VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+* IREF present and awake
+XIOK_N1 iref_ok okn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
+XIOK_N2 iref_ok pda_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
+XIOK_P1 ben1 okn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
+XIOK_P2 iref_ok pda_bias ben1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, long for slow input
+XIBAD_N iref_bad iref_ok VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XIBAD_P iref_bad iref_ok VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
 XOKPI_N okp_b okp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XOKPI_P okp_b okp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XOKPCI_N okpc_b okpc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
@@ -92,20 +92,39 @@ XINC_P oknc oknc_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.121
 XNA1 okb okp na1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XNA2 na1 okpc na2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XNA3 na2 oknc na3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-XNA4 na3 boost_en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
+XNA4 na3 iref_ok VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XNP1 okb okp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XNP2 okb okpc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 XNP3 okb oknc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-XNP4 okb boost_en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-XOK_N BIAS_OK okb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one logic load
-XOK_P BIAS_OK okb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
-* Release of the rest of the macro. PDA and PDB follow BIAS_OK, not PD, so the channels, core and
-* comparators stay clamped until every rail is up. Released earlier, a channel has no amplifier bias,
-* its GATE floats and the photocurrent drags the pin below VSS.
+XNP4 okb iref_ok VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
+* Wake latch, set once every rail is good and cleared by PD or a missing IREF. BIAS_OK and the
+* release of the channels follow the latch, not the live detectors, because the channels' release
+* kicks VBNC and VBPC through the cascode gates. With live detectors that kick cleared BIAS_OK,
+* re-clamped the channels and let the rails recover, over and over.
 XRLI_N okay okb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XRLI_P okay okb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
-XRLA_N PDA okay VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives every clamp in the channels and core
-XRLA_P PDA okay VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against ff_hot off leakage
+XLQ_N1 awake iref_bad VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset wins
+XLQ_N2 awake asleep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLQ_P1 lq1 iref_bad VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XLQ_P2 awake asleep lq1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XLS_N1 asleep okay VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set
+XLS_N2 asleep awake VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLS_P1 ls1 okay VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XLS_P2 asleep awake ls1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XOK_N BIAS_OK asleep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one logic load
+XOK_P BIAS_OK asleep VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+
+* boosts run only until the latch sets
+XBEN_N1 boost_en iref_bad VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XBEN_N2 boost_en awake VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XBEN_P1 bst1 iref_bad VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XBEN_P2 boost_en awake bst1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+XBENI_N boost_en_b boost_en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XBENI_P boost_en_b boost_en VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against ff_hot off leakage
+
+* release of the channels, core and comparators
+XRLA_N PDA awake VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives every clamp in the channels and core
+XRLA_P PDA awake VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against ff_hot off leakage
 XRLB_N PDB PDA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives every clamp in the channels
 XRLB_P PDB PDA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against ff_hot off leakage
 .ends soalume_bias
