@@ -24,7 +24,7 @@ vsense7 in7 light7 0
 ilight0 light0 0 {imean}
 ilight1 light1 0 {imean}
 ilight2 light2 0 {imean}
-ilight3 light3 0 pwl(0 {0.8*imean} 9u {0.8*imean} 9.01u {1.2*imean} 13u {1.2*imean} 13.01u {0.8*imean})
+ilight3 light3 0 pwl(0 {0.8*imean} 7u {0.8*imean} 7.01u {1.2*imean} 10u {1.2*imean} 10.01u {0.8*imean})
 ilight4 light4 0 {imean}
 ilight5 light5 0 {imean}
 ilight6 light6 0 {imean}
@@ -37,7 +37,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 2n 17u
+.tran 2n 13u
 
 .control
 save i(vsense3) v(out3)

@@ -28,70 +28,70 @@ vsense5 in5 light5 0
 vsense6 in6 light6 0
 vsense7 in7 light7 0
 
-* codes: the wake-up code, then six codes of 3 tu each
+* codes: the wake-up code, then six codes of 2 tu each from 6 tu
 ilight0 light0 0 pwl(0 {1.2*imean}
-+ {8*tu} {1.2*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {1.2*imean}
-+ {14*tu} {1.2*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {2.4*imean}
-+ {20*tu} {2.4*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {0.8*imean}
++ {6*tu} {1.2*imean} {6*tu+1e-8} {0.8*imean}
++ {8*tu} {0.8*imean} {8*tu+1e-8} {1.2*imean}
++ {10*tu} {1.2*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {2.4*imean}
++ {14*tu} {2.4*imean} {14*tu+1e-8} {hi7*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {0.8*imean}
 + )
 ilight1 light1 0 pwl(0 {0.8*imean}
-+ {8*tu} {0.8*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {1.2*imean}
-+ {14*tu} {1.2*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {0.2*imean}
-+ {23*tu} {0.2*imean} {23*tu+1e-8} {1.2*imean}
++ {6*tu} {0.8*imean} {6*tu+1e-8} {0.8*imean}
++ {8*tu} {0.8*imean} {8*tu+1e-8} {1.2*imean}
++ {10*tu} {1.2*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
++ {14*tu} {0.8*imean} {14*tu+1e-8} {0.2*imean}
++ {16*tu} {0.2*imean} {16*tu+1e-8} {1.2*imean}
 + )
 ilight2 light2 0 pwl(0 {1.2*imean}
-+ {8*tu} {1.2*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {1.2*imean}
-+ {14*tu} {1.2*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {0.8*imean}
++ {6*tu} {1.2*imean} {6*tu+1e-8} {0.8*imean}
++ {8*tu} {0.8*imean} {8*tu+1e-8} {1.2*imean}
++ {10*tu} {1.2*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
++ {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {0.8*imean}
 + )
 ilight3 light3 0 pwl(0 {0.8*imean}
-+ {8*tu} {0.8*imean} {8*tu+1e-8} {2.4*imean}
-+ {11*tu} {2.4*imean} {11*tu+1e-8} {1.2*imean}
-+ {14*tu} {1.2*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {1.2*imean}
++ {6*tu} {0.8*imean} {6*tu+1e-8} {2.4*imean}
++ {8*tu} {2.4*imean} {8*tu+1e-8} {1.2*imean}
++ {10*tu} {1.2*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
++ {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {1.2*imean}
 + )
 ilight4 light4 0 pwl(0 {0.8*imean}
++ {6*tu} {0.8*imean} {6*tu+1e-8} {0.8*imean}
 + {8*tu} {0.8*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {0.8*imean}
++ {10*tu} {0.8*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
 + {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {0.8*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {0.8*imean}
 + )
 ilight5 light5 0 pwl(0 {1.2*imean}
-+ {8*tu} {1.2*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {0.8*imean}
++ {6*tu} {1.2*imean} {6*tu+1e-8} {0.8*imean}
++ {8*tu} {0.8*imean} {8*tu+1e-8} {0.8*imean}
++ {10*tu} {0.8*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
 + {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {1.2*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {1.2*imean}
 + )
 ilight6 light6 0 pwl(0 {0.8*imean}
++ {6*tu} {0.8*imean} {6*tu+1e-8} {0.8*imean}
 + {8*tu} {0.8*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {0.8*imean}
-+ {14*tu} {0.8*imean} {14*tu+1e-8} {0.2*imean}
-+ {17*tu} {0.2*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {0.8*imean}
++ {10*tu} {0.8*imean} {10*tu+1e-8} {0.2*imean}
++ {12*tu} {0.2*imean} {12*tu+1e-8} {0.8*imean}
++ {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {0.8*imean}
 + )
 ilight7 light7 0 pwl(0 {1.2*imean}
-+ {8*tu} {1.2*imean} {8*tu+1e-8} {0.8*imean}
-+ {11*tu} {0.8*imean} {11*tu+1e-8} {0.8*imean}
++ {6*tu} {1.2*imean} {6*tu+1e-8} {0.8*imean}
++ {8*tu} {0.8*imean} {8*tu+1e-8} {0.8*imean}
++ {10*tu} {0.8*imean} {10*tu+1e-8} {hi7*imean}
++ {12*tu} {hi7*imean} {12*tu+1e-8} {0.8*imean}
 + {14*tu} {0.8*imean} {14*tu+1e-8} {hi7*imean}
-+ {17*tu} {hi7*imean} {17*tu+1e-8} {0.8*imean}
-+ {20*tu} {0.8*imean} {20*tu+1e-8} {hi7*imean}
-+ {23*tu} {hi7*imean} {23*tu+1e-8} {1.2*imean}
++ {16*tu} {hi7*imean} {16*tu+1e-8} {1.2*imean}
 + )
 
 xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
@@ -102,7 +102,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 2n {26*tu}
+.tran 2n {18*tu}
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)

@@ -10,7 +10,10 @@ rsupply supply vdd 0.5
 vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
-xreference vdd iref iref_source iref=1u
+* the reference runs from its own supply; what it drives into IREF is sensed and counted
+vrefsupply refsupply 0 {vdd}
+xreference refsupply irefsource iref_source iref=1u
+viref irefsource iref 0
 
 xdiodes in0 in1 in2 in3 in4 in5 in6 in7 0 diodes
 ilight0 in0 0 {1.2*imean}
@@ -29,16 +32,17 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 2n 14u
+.tran 2n 11u
 
 .control
-save i(vsupply) v(bgood)
+save i(vsupply) i(viref) v(bgood)
 run
-meas tran isupply avg i(vsupply) from=10u to=14u
-meas tran ready find v(bgood) at=10u
-let idd_ua = -isupply*1e6
+meas tran isupply avg i(vsupply) from=8u to=11u
+meas tran iref_pin avg i(viref) from=8u to=11u
+meas tran ready find v(bgood) at=8u
+let idd_ua = (iref_pin-isupply)*1e6
 let bgood_high = ready > 0.9
 echo "idd_ua = $&idd_ua"
-echo "bgood_at_10us = $&bgood_high"
+echo "bgood_at_8us = $&bgood_high"
 .endc
 .end

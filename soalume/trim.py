@@ -110,7 +110,7 @@ def main():
         vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
 
         # search: every code, centres from a quick ramp of +-3.5 % about the expected trip
-        search = [Window(code, 1.0 + 0.0105 * (7 - code), 0.035, 100e-6) for code in CODES]
+        search = [Window(code, 1.0 + 0.0105 * (7 - code), 0.035, 300e-6) for code in CODES]
         simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD,
                                 folder / "search.dat", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}"),
                  folder, TRIM_TEMP)
