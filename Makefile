@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model sequencer test pytest signoff demo clean
+.PHONY: all setup model model-sweeps sequencer test pytest signoff demo clean
 
 all: sequencer model
 
@@ -38,6 +38,10 @@ signoff: all
 demo: all
 	signoff sim signoff/soalume.toml function --corner tt
 	$(PYTHON) -m soalume.show build/signoff/soalume.sim.function/spec/function/tt/function.dat
+
+model-sweeps: all
+	signoff sim signoff/soalume.toml model --corner tt
+	$(PYTHON) -m soalume.sweeps build/signoff/soalume.sim.model/spec/model/tt/command.log doc/model_sweeps.md
 
 clean:
 	rm -rf build

@@ -58,12 +58,12 @@ XCD n4d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, linear
 * Enable latch, open only while n0 is high. A stop that arrives in the
 * clock's high phase waits for the ring's own falling edge, and every
 * parking control follows the latch, so no runt is cut from CLK.
-XLT_N EN n0 enl VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
-XLT_P EN n1 enl VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
+XLT_N EN n0 enl VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, beats the keeper from a weak kit gate
+XLT_P EN n1 enl VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, beats the keeper from a weak kit gate
 XLI_N enlb enl VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
 XLI_P enlb enl VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
-XLK_N enl enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pass gate wins
-XLK_P enl enlb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pass gate wins
+XLK_N enl enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to an and2_0 at ss_cold
+XLK_P enl enlb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to an and2_0 at ss_cold
 XE2_N en2 enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
 XE2_P en2 enlb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
 

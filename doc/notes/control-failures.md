@@ -35,3 +35,11 @@ The shortest period was first set by an NMOS in saturation between the copy and 
 ## Parking path through the timer's PMOS
 
 With one supply switch for the input diode and its copy, the parked state drew 17 uA. The path ran from the pull-up on nb through the copy (gate at 0 V) to the shared source node, and on through the input diode into the ISTARVE clamp. An NMOS switch on the copy's drain broke the path but starved the copy at ss_cold, where it had under 0.8 V of gate drive. The copy now has its own PMOS supply switch.
+
+## Timer never started at ss_cold in the whole circuit
+
+With the sequencer's and2_0 driving EN, the timer did not start at ss_cold. The minimum pass gate of the enable
+latch could not overcome the latch keeper (nfet_01v8 W=0.42 L=2 with its gate at VDD), so the latch node stopped at
+0.59 V and the sequencer's output at 1.38 V. The timer testbench had missed it because it drove EN from an ideal
+source. The pass gates are now W=1 and the keepers L=8. The same 2.6 us whole-circuit run at ss_cold then ran the
+ring at about 114 ns a period.
