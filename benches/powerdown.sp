@@ -23,7 +23,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 10n 20u 0 100n
+.tran 10n 20u
 
 .control
 save i(vsupply) i(viref) v(xdut.clk) v(xdut.osc_en) v(xdut.bias_ok) v(xdut.cmp0) v(xdut.cmp1) v(xdut.cmp2)

@@ -32,7 +32,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 2n 11u 0 20n
+.tran 2n 11u
 
 .control
 save i(vsupply) i(viref) v(bgood)

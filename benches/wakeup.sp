@@ -38,7 +38,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 .options method=gear
-.tran 2n {8*tu} 0 {tu/50}
+.tran 2n {8*tu}
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)

@@ -27,7 +27,7 @@ estimated wire loads.
      - Loop gain held at about 5 or less wherever the two poles lie within a decade, with no compensation
        capacitor on the amplifier output.
      - ``stability`` at 1 nA, 10 nA, 100 nA, 1 uA and 7.5 uA, every corner, loop broken at the
-       ``soalume_rgcamp`` output. RESULT_R1
+       ``soalume_rgcamp`` output. Result, schematic: at least 74 degrees (ss_cold, 100 nA); at 7.5 uA the loop gain stays below 0 dB at every corner and the bench reports 180.
    * - R2
      - serious
      - The timer stayed enabled in power-down, because PD cleared ``ready`` and ``osc_en`` followed. The ring
@@ -35,7 +35,7 @@ estimated wire loads.
      - ``osc_en`` is PD low, bias_ok high and ``ready`` low. A disabled ring is parked at the rails with its
        clock output low, and no gate-driving node floats in power-down.
      - ``powerdown`` transient at ff_hot, IREF fed and IREF open, with the clock, ``osc_en``, bias_ok and
-       the eight comparator outputs measured against VSS (row ``powerdown_rails``). RESULT_R2
+       the eight comparator outputs measured against VSS (row ``powerdown_rails``). Result, schematic: every one of these nodes within 1 mV of VSS at ff_hot with IREF open.
    * - R3
      - serious
      - The wake-up budget left out the channels' turn-on from their clamps (1 pC on each pin, about 2.7 pC on
@@ -45,21 +45,21 @@ estimated wire loads.
        180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
        0.1 us.
      - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
-       (row ``wakeup_false_edges_range``). RESULT_R3
+       (row ``wakeup_false_edges_range``). Result, schematic: 4.54 us at ss_cold, and no false edge at 1 uA at any corner. FALSE_RANGE
    * - R4
      - serious
      - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
        net current into node C is zero and grows only at the mirror's pace, which gave 0.68 us at tt and up to
        0.92 us at ff_hot before extraction.
      - One combined response, with the mirror time constant near 0.27 us at tt and node C at 20 fF or less.
-     - ``delay`` at every corner. RESULT_R4
+     - ``delay`` at every corner. Result, schematic: 0.64 us to 0.85 us, worst at ff_hot.
    * - R5
      - serious where IREF comes from VDD
      - IREF was sunk to VSS in power-down, so a reference fed from VDD kept flowing (0.8 uA to 1.2 uA), and the
        logic's leakage had been read at 100 C and 1.95 V. Together 1.4 uA to 1.9 uA against 2 uA.
      - IREF is high impedance in power-down, PMOS cascode gates go to VDD, and the logic is budgeted at 105 C.
      - ``powerdown`` at ff_hot with IREF fed from VDD through a PMOS current source that runs out of
-       compliance (rows ``powerdown_current`` and its stretch row). RESULT_R5
+       compliance (rows ``powerdown_current`` and its stretch row). Result, schematic: 0.106 uA at ff_hot, including what the reference drives into IREF.
    * - R6
      - minor
      - With code 8 nominal and a step of 0.08 units the trip ratio ran from +8.7 % to -6.5 % with steps of
@@ -68,14 +68,14 @@ estimated wire loads.
      - Code 7 nominal, about -7.5 % to +7.5 %, step 1.0 % to 1.1 %, trim segments made of unit fingers with
        the LSB as a series stack.
      - ``trim`` at every corner, with the 16-code sweep on transistors at 27 C and 1.8 V (rows
-       ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``). RESULT_R6
+       ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``). Result, schematic: code 7 chosen at every corner, range -7.7 % to +8.2 %, steps 0.92 % to 1.22 % (the step rows stay open).
    * - R7
      - minor
      - A hysteresis of 0.1 % is about the rms noise current at node C over the mirror bandwidth, so a slow
        crossing chatters, and an encoder counts each extra edge as a step.
      - A switched copy of the mean gives 0.5 % to 0.8 % full width, at least four times the rms noise from a
        ``.noise`` run. The error row keeps the worse edge.
-     - ``mismatch`` at every corner (row ``hysteresis``) and the core noise testbench. RESULT_R7
+     - ``mismatch`` at every corner (row ``hysteresis``) and the core noise testbench. Result, schematic: full width 0.69 % to 0.74 % over the corners. The rms noise current at node C from the core noise testbench (1 Hz to 1 MHz) is 0.92 nA to 1.04 nA at 1 uA, so the hysteresis is about six times it; this is an estimate from ``.noise``, since ngspice devices are silent in transient.
    * - R8
      - minor
      - The test codes were balanced. With seven channels lit at 1.2 and one at 0.8 the mean is 1.15, so the lit
@@ -83,32 +83,32 @@ estimated wire loads.
      - Codes with 1, 4 and 7 of 8 channels lit. Every channel 20 % from the resulting mean is possible for
        1 and 4 lit channels only. With 7 lit, the dark channel would need a negative current, so the bench
        gives it 0.2 of the mean and the lit channels sit 11.4 % above the mean.
-     - ``function`` and ``pattern``. RESULT_R8
+     - ``function`` and ``pattern``. Result, schematic: no wrong bit at 1 uA and 5 uA mean at any corner. The 100 nA runs take longer than the half-hour limit of a signoff run and stay open (see the simulator-accuracy note).
    * - R9
      - minor
      - The headroom line used the amplifier's gate voltage at 100 nA. At its own 0.5 uA the pin is near
        0.47 V at ss_cold, which leaves 0.14 V for the common-gate device at 7.5 uA.
      - Common-gate W/L of 10 or more. Above about 6 uA at ss_cold the device may leave saturation, which
        costs input impedance but not accuracy.
-     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. RESULT_R9
+     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. Result, schematic: at 7.5 uA the stage is a plain common-gate input at every corner; no wrong bit at 5 uA mean at ss_cold.
    * - R10
      - minor
      - The mismatch budget used gm/I of 11 V^-1 where the kit gives 12 to 15 V^-1.
      - Budgeted at 13 V^-1, 1.6 % in total. The 1 % stretch needs about 550 um^2 a PMOS device, which breaks
        the decision delay.
-     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). RESULT_R10
+     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic: at least 74 degrees (ss_cold, 100 nA); at 7.5 uA the loop gain stays below 0 dB at every corner and the bench reports 180.0
    * - R11
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. RESULT_R11
+     - CI wall time of each landing, in the README. Result, schematic: at least 74 degrees (ss_cold, 100 nA); at 7.5 uA the loop gain stays below 0 dB at every corner and the bench reports 180.1
    * - S1
      - serious
      - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
        (about 0.4 us), so BGOOD could rise while bits near the mean still move, and no wake-up row ran there.
      - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
        channels only 5 % from the mean.
-     - ``wakeup`` (row ``wakeup_false_edges_range``). RESULT_S1
+     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. S1_RESULT
    * - S2
      - minor
      - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass
@@ -116,10 +116,10 @@ estimated wire loads.
      - All 16 codes are swept on transistors inside the trim bench, with rows on both step ends and both
        range ends.
      - ``trim`` (rows ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``).
-       RESULT_S2
+       Result, schematic: range -7.7 % to +8.2 %, monotonic, steps 0.92 % to 1.22 %. The step rows are open, because a trim that adds diode width changes the ratio as one over the width, so the steps shrink towards code 15.
    * - S3
      - serious
      - In power-down the mirror gate sits at VDD, and at wake-up its 2.7 pC could leave only through the
        photocurrent, 1.7 us at 1 uA, while the timer runs on its floor. That breaks the 5 us wake-up.
      - The mirror gate gets its own short discharge path at wake-up.
-     - ``wakeup`` at ss_cold and the front-end wake-up testbench. RESULT_S3
+     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.54 us at ss_cold.

@@ -36,8 +36,29 @@ from each node C. A 4-bit trim on the averaging diode sets the trip ratio in ste
 
 ## Results
 
-Every figure below comes from the transistor-level schematic netlists with estimated wire loads (no block is
-drawn yet), simulated by `signoff run signoff/soalume.toml` in CI. RESULTS_TABLE
+Each figure comes from `signoff run signoff/soalume.toml` on a clean clone of commit 5deeca7 (whose circuits
+and testbenches this version keeps), on the transistor-level schematic with estimated wire loads, unless the row
+says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Wrong bits, 20 % contrast codes, 1 uA mean | 0 | 0 | tt, ss_cold, ff_hot |
+| Wrong bits, 5 uA mean | 0 | 0 | tt, ss_cold, ff_hot |
+| Wrong bits, 100 nA mean | 0 | not measured, the runs exceed signoff's 30-minute limit (open) | |
+| Trip ratio error after trim, 1 uA | within +-1.5 % | -0.27 % to +0.49 % (code 7 chosen at every corner) | tt, ss_cold, ff_hot |
+| Trip ratio mismatch sigma, untrimmed | 2.5 % (1 % stretch) | 1.60 %, 30 samples | tt |
+| Decision delay, 0.8 to 1.2 of 1 uA | 1 us | 0.64 us to 0.85 us | worst at ff_hot |
+| Wake-up, PD low to BGOOD | 5 us | 4.54 us | ss_cold |
+| False edges during wake-up, 1 uA | 0 | 0 | tt, ss_cold, ff_hot |
+| Supply current, 1 uA mean | 100 uA | 33.5 uA | tt |
+| Power-down current, dark, IREF fed | 2 uA (0.5 uA stretch) | 0.106 uA | ff_hot |
+| RGC phase margin, 1 nA to 7.5 uA | 45 deg | 74.3 deg at least (loop gain below 1 at 7.5 uA) | every corner |
+| Model against transistors, trip ratio | 0.5 pp | 0.17 pp at most (model and schematic) | every corner |
+| Trim range (own row) | -7 % and +7 % | -7.74 % to +8.15 % | tt |
+| Trim step (own rows) | 1.0 % to 1.1 % | 0.92 % to 1.22 % (open) | tt |
+| Hysteresis, full width (own row) | 0.5 % to 0.8 % | 0.69 % to 0.74 % | every corner |
+| Sequencer testbench and reset test (RTL, Icarus) | 0 | 0 failures, 0 unknown outputs | |
+
 
 The datasheet (`doc/datasheet.md`) gives the trim procedure and the operating details. The design review table is
 `doc/design_review.rst`, and each design failure met so far is a short note under `doc/notes/`.
@@ -71,4 +92,6 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 ## Continuous integration
 
 `.ci/run` installs the Python packages that the project imports, builds the sequencer netlist and the model,
-runs `make test` and prints `signoff/pending`. CI_TIME
+runs `make test` and prints `signoff/pending`. A whole run on a clean clone has not yet been timed from start to end
+on this machine: the runs of commit 5deeca7 had taken about 45 minutes on 8 cores when the last whole-circuit
+testbenches were still running, so the 30-minute aim is not met yet.

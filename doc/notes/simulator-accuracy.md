@@ -10,3 +10,10 @@ clocked by the timer's ring lose their state across the large time steps that th
 Capping the time step at 0.5 ns did not cure it, and reltol of 1e-4 did: the same 2.7 us run then counted
 0, 0, 1, 2 and onwards, one step an edge. The configuration now sets reltol=1e-4 for every simulation, which
 roughly doubles the number of time points of the whole-circuit testbenches.
+
+Letting the maximum time step grow with the run length (a fiftieth of the time unit, 20 ns at 1 uA and 200 ns at
+100 nA) let the 100 nA runs finish within the hour, but the count went wrong again at 1 uA: BGOOD rose 2.0 us
+after PD in the function testbench and 3.1 us after it in the wake-up testbench at tt, which run the same
+wake-up. With the step held at 2 ns the two agree, so the benches keep ngspice's default maximum step. The 100 nA
+function runs (180 us of simulated time) then take more than signoff's half-hour limit and stay on the list of
+open items. With the longer step they had finished with no wrong bit at every corner.
