@@ -45,7 +45,7 @@ estimated wire loads.
        180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
        0.1 us.
      - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
-       (row ``wakeup_false_edges_range``). Result, schematic: 4.54 us at ss_cold, and no false edge at 1 uA at any corner. FALSE_RANGE
+       (row ``wakeup_false_edges_range``). Result, schematic: 4.54 us at ss_cold, and no false edge at 1 uA at any corner. No false edge at 5 uA or 100 nA mean at any corner.
    * - R4
      - serious
      - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
@@ -108,7 +108,7 @@ estimated wire loads.
        (about 0.4 us), so BGOOD could rise while bits near the mean still move, and no wake-up row ran there.
      - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
        channels only 5 % from the mean.
-     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. S1_RESULT
+     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. No false edge at 5 uA mean (wake-up 1.3 us to 1.8 us) or at 100 nA mean (11.9 us to 19.0 us) at any corner.
    * - S2
      - minor
      - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass

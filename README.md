@@ -49,7 +49,9 @@ says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 | Trip ratio mismatch sigma, untrimmed | 2.5 % (1 % stretch) | 1.60 %, 30 samples | tt |
 | Decision delay, 0.8 to 1.2 of 1 uA | 1 us | 0.64 us to 0.85 us | worst at ff_hot |
 | Wake-up, PD low to BGOOD | 5 us | 4.54 us | ss_cold |
-| False edges during wake-up, 1 uA | 0 | 0 | tt, ss_cold, ff_hot |
+| False edges during wake-up, 1 uA and 5 uA | 0 | 0 | tt, ss_cold, ff_hot |
+| False edges during wake-up, 100 nA (own row) | 0 | 0 (wake-up 11.9 us to 19.0 us), from separate signoff sim runs of this commit | tt, ss_cold, ff_hot |
+| Wrong bits after a 10 us supply ramp | 0 | not measured: the runs exceed the 30-minute limit at tt and ff_hot and stop at ss_cold (open) | |
 | Supply current, 1 uA mean | 100 uA | 33.5 uA | tt |
 | Power-down current, dark, IREF fed | 2 uA (0.5 uA stretch) | 0.106 uA | ff_hot |
 | RGC phase margin, 1 nA to 7.5 uA | 45 deg | 74.3 deg at least (loop gain below 1 at 7.5 uA) | every corner |
