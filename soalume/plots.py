@@ -19,6 +19,15 @@ import numpy as np  # noqa: E402
 from .measure import MeasureError, read_wrdata  # noqa: E402
 
 
+def save(figure, axes, title, path):
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def trim_plot(run, output):
     log = (run / "trim" / "tt" / "command.log").read_text()
     rows = re.findall(r"^# code\s+(\d+): rising ([\d.]+), falling ([\d.]+)$", log, re.MULTILINE)
@@ -31,11 +40,7 @@ def trim_plot(run, output):
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("TRIM[3:0]")
     axes.set_ylabel("trip ratio error (%)")
-    axes.set_title("Trim at tt, 27 C, 1.8 V, 1 uA mean (schematic)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "trim.png")
+    save(figure, axes, "Trim at tt, 27 C, 1.8 V, 1 uA mean (schematic)", output / "trim.png")
 
 
 def delay_plot(run, output):
@@ -46,11 +51,7 @@ def delay_plot(run, output):
     axes.plot(time, data["i3"][keep] * 1e6, label="channel 3 current (uA)")
     axes.plot(time, data["out3"][keep], label="OUT3 (V)")
     axes.set_xlabel("time (us)")
-    axes.set_title("Decision at tt, channel 3 from 0.8 to 1.2 of 1 uA (schematic)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "delay.png")
+    save(figure, axes, "Decision at tt, channel 3 from 0.8 to 1.2 of 1 uA (schematic)", output / "delay.png")
 
 
 def main(argv=None):
