@@ -1,6 +1,7 @@
 * Soalume start-up testbench: 10 us supply ramp with PD held low
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
+.include benches/lib/pacer.sp
 
 .param imean=1u
 .param code=7
@@ -35,8 +36,10 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
+xpacer xdut.osc_en step_pacer
+
 .options method=gear
-.tran 2n 18u
+.tran 2n 18u 0 20n
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)

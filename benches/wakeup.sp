@@ -1,14 +1,20 @@
 * Soalume wake-up testbench: PD falls with a fixed pattern, two channels 5 % from the mean
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
+.include benches/lib/pacer.sp
 
 .param imean=1u
 .param code=7
 .param tu={1e-6*max(1, 1e-6/imean)}
+* PD falls at 1 us whatever the light, because the deck starts from its power-down operating point.
+* After BGOOD the run goes on for about 2.5 us at 1 uA and the slow corner, and for about six mirror
+* time constants at 100 nA, long enough for a late edge to show.
+.param tpd=1u
+.param tstop={tpd + max(7u, 4*tu)}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-vpd pdsource 0 pwl(0 {vdd} {tu} {vdd} {tu+2e-9} 0)
+vpd pdsource 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2e-9} 0)
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
 xreference vdd iref iref_source iref=1u
@@ -37,14 +43,18 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
+xpacer xdut.osc_en step_pacer
+
 .options method=gear
-.tran 2n {8*tu}
+.tran 2n {tstop} 0 {tu/50}
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(bgood) v(pd)
++ v(xdut.clk) v(xdut.bias_ok)
 run
 wrdata wakeup.dat i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(bgood) v(pd)
+wrdata clock.dat v(xdut.clk) v(bgood) v(xdut.bias_ok)
 .endc
 .end

@@ -96,7 +96,8 @@ estimated wire loads.
      - The mismatch budget used gm/I of 11 V^-1 where the kit gives 12 to 15 V^-1.
      - Budgeted at 13 V^-1, 1.6 % in total. The 1 % stretch needs about 550 um^2 a PMOS device, which breaks
        the decision delay.
-     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic: at least 74 degrees (ss_cold, 100 nA); at 7.5 uA the loop gain stays below 0 dB at every corner and the bench reports 180.0
+     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic: sigma
+       1.60 % over 30 samples at tt (signoff run of commit 5deeca7), so the 1 % stretch row is missed.
    * - R11
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, bit_errors, crossings, decision_delays, read_wrdata, trip_ratio, worst
+from .measure import (MeasureError, bit_errors, count_edges, crossings, decision_delays, read_wrdata, trip_ratio,
+                      worst)
 
 CHANNELS = range(8)
 
@@ -55,6 +56,8 @@ def wakeup(settle):
     else:
         figures["wake_us"] = (data["time"][-1] - falls[0]) * 1e6
         figures["bgood_missing"] = 1
+        return figures
+    figures["clock_edges"] = clock()["clock_edges"]
     return figures
 
 
@@ -65,6 +68,19 @@ def delay():
     rising, falling = decision_delays(data["time"], data["i3"], level, data["out3"], 0.5 * vdd)
     rise, fall = max(rising) * 1e6, max(falling) * 1e6
     return {"decision_rise_us": rise, "decision_fall_us": fall, "decision_us": worst([rise, fall])}
+
+
+def clock():
+    vdd = _vdd()
+    data = read_wrdata(_path("clock.dat"), ["time", "clk", "bgood", "bias_ok"])
+    release = crossings(data["time"], data["bias_ok"], 0.5 * vdd, 1)
+    ready = crossings(data["time"], data["bgood"], 0.5 * vdd, 1)
+    if release.size != 1 or ready.size == 0:
+        raise MeasureError("the clock run needs one bias_ok rise and a BGOOD rise after it")
+    rises = crossings(data["time"], data["clk"], 0.5 * vdd, 1)
+    edges = rises[(rises > release[0]) & (rises <= ready[0])]
+    return {"clock_edges": edges.size, "ready_us": (ready[0] - release[0]) * 1e6,
+            "late_edges": count_edges(data["time"], data["bgood"], 0.5 * vdd, start=ready[0] + 1e-12)}
 
 
 SETTLE = 20e-6
@@ -83,7 +99,8 @@ def trip():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
-             "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip}
+             "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
+             "clock": clock}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2

@@ -177,3 +177,33 @@ def test_bench_trip_reports_centre_and_width(tmp_path, monkeypatch):
     assert figures["trip_down"] == pytest.approx(1.0, abs=2e-4)
     assert figures["trip_pct"] == pytest.approx(0.3, abs=0.02)
     assert figures["hysteresis_pct"] == pytest.approx(0.6, abs=0.04)
+
+
+def clock_run(tmp_path, monkeypatch, ready_edge):
+    time = np.linspace(0, 6e-6, 60001)
+    phase = (time - 1e-6) % 80e-9
+    clk = np.where((time >= 1e-6) & (phase < 40e-9), VDD, 0.0)
+    ready_at = 1e-6 + (ready_edge - 1) * 80e-9 + 5e-9
+    bgood = ramp_edge(time, ready_at, width=0.5e-9) if ready_edge else np.zeros_like(time)
+    bias_ok = ramp_edge(time, 0.7e-6, width=2e-9)
+    np.savetxt(tmp_path / "clock.dat", np.column_stack([time, clk, time, bgood, time, bias_ok]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_bench_clock_counts_edges_to_bgood(tmp_path, monkeypatch):
+    clock_run(tmp_path, monkeypatch, 34)
+    figures = bench.clock()
+    assert figures["clock_edges"] == 34
+    assert figures["ready_us"] == pytest.approx(0.3 + 33 * 0.08 + 0.005, abs=2e-3)
+    assert figures["late_edges"] == 0
+
+
+def test_bench_clock_sees_a_short_count(tmp_path, monkeypatch):
+    clock_run(tmp_path, monkeypatch, 21)
+    assert bench.clock()["clock_edges"] == 21
+
+
+def test_bench_clock_fails_without_bgood(tmp_path, monkeypatch):
+    clock_run(tmp_path, monkeypatch, 0)
+    assert bench.main(["clock"]) == 1

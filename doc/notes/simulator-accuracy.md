@@ -14,6 +14,5 @@ roughly doubles the number of time points of the whole-circuit testbenches.
 Letting the maximum time step grow with the run length (a fiftieth of the time unit, 20 ns at 1 uA and 200 ns at
 100 nA) let the 100 nA runs finish within the hour, but the count went wrong again at 1 uA: BGOOD rose 2.0 us
 after PD in the function testbench and 3.1 us after it in the wake-up testbench at tt, which run the same
-wake-up. With the step held at 2 ns the two agree, so the benches keep ngspice's default maximum step. The 100 nA
-function runs (180 us of simulated time) then take more than signoff's half-hour limit and stay on the list of
-open items. With the longer step they had finished with no wrong bit at every corner.
+wake-up. A 2 ns cap made the two agree, but it was later found to lose counts as well, and the testbenches now
+pace the step only while the timer runs (flip-flop-time-step.md).
