@@ -45,7 +45,10 @@ estimated wire loads.
        180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
        0.1 us.
      - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
-       (row ``wakeup_false_edges_range``). Result, schematic: 4.54 us at ss_cold, and no false edge at 1 uA at any corner. No false edge at 5 uA or 100 nA mean at any corner.
+       (row ``wakeup_false_edges_range``). Result, schematic, step paced while the timer runs: 4.55 us at ss_cold, no false
+       edge at 1 uA at any corner, none at 100 nA mean at any corner (wake-up 11.8 us to 19.0 us), and none at 5 uA
+       mean at tt and ff_hot. At ss_cold and 5 uA the run stops with a timestep too small and the row stays open
+       (wake-up stop note).
    * - R4
      - serious
      - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
@@ -83,7 +86,8 @@ estimated wire loads.
      - Codes with 1, 4 and 7 of 8 channels lit. Every channel 20 % from the resulting mean is possible for
        1 and 4 lit channels only. With 7 lit, the dark channel would need a negative current, so the bench
        gives it 0.2 of the mean and the lit channels sit 11.4 % above the mean.
-     - ``function`` and ``pattern``. Result, schematic: no wrong bit at 1 uA and 5 uA mean at any corner. The 100 nA runs take longer than the half-hour limit of a signoff run and stay open (see the simulator-accuracy note).
+     - ``function`` and ``pattern``. Result, schematic, step paced while the timer runs: no wrong bit at 100 nA, 1 uA and 5 uA mean at any corner;
+       the 100 nA runs take 13 to 18 minutes each.
    * - R9
      - minor
      - The headroom line used the amplifier's gate voltage at 100 nA. At its own 0.5 uA the pin is near
@@ -109,7 +113,9 @@ estimated wire loads.
        (about 0.4 us), so BGOOD could rise while bits near the mean still move, and no wake-up row ran there.
      - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
        channels only 5 % from the mean.
-     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. No false edge at 5 uA mean (wake-up 1.3 us to 1.8 us) or at 100 nA mean (11.9 us to 19.0 us) at any corner.
+     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. With the step paced while the
+       timer runs, no false edge at 5 uA mean at tt and ff_hot (wake-up 1.67 us to 1.79 us) or at 100 nA mean at
+       any corner (11.8 us to 19.0 us); the ss_cold run at 5 uA stops with a timestep too small and is open.
    * - S2
      - minor
      - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass
@@ -123,4 +129,15 @@ estimated wire loads.
      - In power-down the mirror gate sits at VDD, and at wake-up its 2.7 pC could leave only through the
        photocurrent, 1.7 us at 1 uA, while the timer runs on its floor. That breaks the 5 us wake-up.
      - The mirror gate gets its own short discharge path at wake-up.
-     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.54 us at ss_cold.
+     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.55 us at ss_cold.
+   * - R16
+     - serious
+     - Whole-circuit runs were too slow for the rows that need them: at a 2 ns step cap an 18 us run took about
+       14 CPU minutes, and the 100 nA and start-up runs did not finish in 30. The cap had been set because the
+       kit flip-flops miscount at longer steps, and it still lost counts (32 of 34 clocks at tt and 1 uA).
+     - The step is paced at about 1 ns only while ``osc_en`` is high and grows to a fiftieth of the time unit
+       once the timer is parked (``benches/lib/pacer.sp``). The cause of the miscount is in the flip-flop
+       time-step note. The wake-up bench prints the clock count with every run.
+     - ``clock_count`` at every corner and ``wakeup``. Result, schematic: 34 clocks at every corner with the
+       pacer, and in every wake-up run that finished. Runs at 1 uA and 5 uA take 5 to 9 minutes, the 100 nA runs
+       13 to 18 minutes. The tt start-up run still does not finish in 30 minutes (open).

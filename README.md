@@ -83,7 +83,7 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, plus the channel, analog and top levels |
-| `benches/` | ngspice testbench decks, and `benches/lib/` with the photodiode, reference, loads and drivers |
+| `benches/` | ngspice testbench decks, and `benches/lib/` with the photodiode, reference, loads, drivers and the time-step pacer |
 | `rtl/` | the wake-up sequencer, its testbenches and the synthesis script |
 | `soalume/` | measurement code, the trim search, the model comparison and the netlister for the sequencer |
 | `model/` | the Verilog-A model |

@@ -15,18 +15,22 @@ the release of bias_ok to BGOOD. The table gives the results of
 
 | Largest step | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 20 ns | 28 | BGOOD never rises | see below |
-| 3 ns | 28 | | |
-| 2 ns | 30 | 34 | see below |
+| 20 ns | 28 | BGOOD never rises | BGOOD never rises |
+| 3 ns | 30 | 44 | BGOOD never rises |
+| 2 ns | 34 | 34 | 34 |
 | 1 ns | 34 | 34 | 34 |
-| 0.5 ns | | 34 | 34 |
-| 20 ns with the step pacer | 34 | 34 | see below |
+| 0.5 ns | 34 | 34 | 34 |
+| 20 ns with the step pacer | 34 | 34 | 34 |
 
-The whole circuit behaves the same way. The wake-up testbench at tt and 1 uA counted 32 edges at a 2 ns cap and
-34 at 1 ns and at 0.5 ns (BGOOD 3.198 us and 3.194 us after the release). At ss_cold the 1 ns run also counted
-34 and gave a wake-up of 4.549 us, the figure the 2 ns runs had given there.
+A 2 ns cap counts right here, but only by a small margin, and the whole circuit shows that it is not enough.
 
-The clock itself is sound. Its edges at tt are 0.76 ns rising and 0.54 ns falling (10 % to 90 %, period 91 ns),
+The whole circuit is more sensitive. Copies of the wake-up testbench at tt and 1 uA with a plain step cap
+counted 32 edges at 2 ns and 34 at 1 ns and at 0.5 ns (BGOOD 3.198 us and 3.194 us after the release). At
+ss_cold the 1 ns copy also counted 34, with a wake-up of 4.549 us. With the step pacer, every run of
+`signoff sim signoff/soalume.toml wakeup` that finished counted 34 (eight of nine, see the wake-up stop note
+for the ninth).
+
+The clock itself is sound. In a run of the timer and sequencer alone at a 0.05 ns cap, its edges at tt are 0.76 ns rising and 0.54 ns falling (10 % to 90 %, period 91 ns),
 well inside the 1.5 ns maximum transition that the kit's Liberty gives for the CLK pin of dfrtp_1, and every run
 with steps of 1 ns or less counts 34.
 
