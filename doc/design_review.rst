@@ -106,7 +106,9 @@ estimated wire loads.
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. Result, schematic: at least 74 degrees (ss_cold, 100 nA); at 7.5 uA the loop gain stays below 0 dB at every corner and the bench reports 180.1
+     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit 7cace25 took
+       2975 s on 8 cores and about 300 minutes of single-thread run time, with no planted fault yet, so the
+       30-minute aim is not met.
    * - S1
      - serious
      - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
@@ -140,4 +142,5 @@ estimated wire loads.
        time-step note. The wake-up bench prints the clock count with every run.
      - ``clock_count`` at every corner and ``wakeup``. Result, schematic: 34 clocks at every corner with the
        pacer, and in every wake-up run that finished. Runs at 1 uA and 5 uA take 5 to 9 minutes, the 100 nA runs
-       13 to 18 minutes. The tt start-up run still does not finish in 30 minutes (open).
+       13 to 18 minutes (clean-clone CI run of commit 7cace25). The tt start-up run stops with a timestep too small
+       after 26 to 29 minutes (open).

@@ -36,22 +36,21 @@ from each node C. A 4-bit trim on the averaging diode sets the trip ratio in ste
 
 ## Results
 
-Each figure comes from `signoff run signoff/soalume.toml` on a clean clone of commit 5deeca7 (whose circuits
-and testbenches this version keeps), on the transistor-level schematic with estimated wire loads, unless the row
-says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+Each figure comes from `signoff run signoff/soalume.toml` in the clean-clone CI run of commit 7cace25, on the
+transistor-level schematic with estimated wire loads, unless the row says otherwise. No block is drawn yet, so no
+figure is from an extracted layout.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Wrong bits, 20 % contrast codes, 1 uA mean | 0 | 0 | tt, ss_cold, ff_hot |
-| Wrong bits, 5 uA mean | 0 | 0 | tt, ss_cold, ff_hot |
-| Wrong bits, 100 nA mean | 0 | not measured, the runs exceed signoff's 30-minute limit (open) | |
+| Wrong bits, 100 nA and 5 uA mean | 0 | 0 | tt, ss_cold, ff_hot |
 | Trip ratio error after trim, 1 uA | within +-1.5 % | -0.27 % to +0.49 % (code 7 chosen at every corner) | tt, ss_cold, ff_hot |
-| Trip ratio mismatch sigma, untrimmed | 2.5 % (1 % stretch) | 1.60 %, 30 samples | tt |
+| Trip ratio mismatch sigma, untrimmed | 2.5 % (1 % stretch) | 1.60 %, 30 samples (stretch missed) | tt |
 | Decision delay, 0.8 to 1.2 of 1 uA | 1 us | 0.64 us to 0.85 us | worst at ff_hot |
-| Wake-up, PD low to BGOOD | 5 us | 4.54 us | ss_cold |
-| False edges during wake-up, 1 uA and 5 uA | 0 | 0 | tt, ss_cold, ff_hot |
-| False edges during wake-up, 100 nA (own row) | 0 | 0 (wake-up 11.9 us to 19.0 us), from separate signoff sim runs of this commit | tt, ss_cold, ff_hot |
-| Wrong bits after a 10 us supply ramp | 0 | not measured: the runs exceed the 30-minute limit at tt and ff_hot and stop at ss_cold (open) | |
+| Wake-up, PD low to BGOOD | 5 us | 4.55 us | ss_cold |
+| False edges during wake-up, 1 uA | 0 | 0 (wake-up 3.66 us to 4.55 us) | tt, ss_cold, ff_hot |
+| False edges during wake-up, 100 nA and 5 uA (own row) | 0 | 0 at 100 nA (wake-up 11.8 us to 19.0 us) and at 5 uA at tt and ff_hot (1.67 us to 1.79 us); at ss_cold and 5 uA the run stops with a timestep too small (open) | |
+| Wrong bits after a 10 us supply ramp | 0 | 0 at ss_cold and ff_hot; at tt the run stops 5.17 us into the ramp (open) | |
 | Supply current, 1 uA mean | 100 uA | 33.5 uA | tt |
 | Power-down current, dark, IREF fed | 2 uA (0.5 uA stretch) | 0.106 uA | ff_hot |
 | RGC phase margin, 1 nA to 7.5 uA | 45 deg | 74.3 deg at least (loop gain below 1 at 7.5 uA) | every corner |
@@ -61,6 +60,10 @@ says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 | Hysteresis, full width (own row) | 0.5 % to 0.8 % | 0.69 % to 0.74 % | every corner |
 | Sequencer testbench and reset test (RTL, Icarus) | 0 | 0 failures, 0 unknown outputs | |
 
+Every wake-up run that finished counted 34 timer clocks from the release to BGOOD, as the sequencer should. The
+whole-circuit testbenches hold ngspice's time step near 1 ns while the timer runs and let it grow once the timer
+is parked, because longer steps make the kit flip-flops lose count in simulation
+(`doc/notes/flip-flop-time-step.md`).
 
 The datasheet (`doc/datasheet.md`) gives the trim procedure and the operating details. The design review table is
 `doc/design_review.rst`, and each design failure met so far is a short note under `doc/notes/`.
@@ -94,6 +97,26 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 ## Continuous integration
 
 `.ci/run` installs the Python packages that the project imports, builds the sequencer netlist and the model,
-runs `make test` and prints `signoff/pending`. A whole run on a clean clone has not yet been timed from start to end
-on this machine: the runs of commit 5deeca7 had taken about 45 minutes on 8 cores when the last whole-circuit
-testbenches were still running, so the 30-minute aim is not met yet.
+runs `make test` and prints `signoff/pending`. The clean-clone run of commit 7cace25 on this 8-core machine took
+2975 s (50 minutes) of wall time and ended in `SIGNOFF OPEN`. The aim of 30 minutes is not met yet.
+
+The table gives each bench's minutes of one thread in that run, read from the times of its run folders (signoff
+runs one ngspice thread a worker, eight workers on eight cores).
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| function | 9 | 80 | 18 (ss_cold, 100 nA) |
+| wakeup | 9 | 71 | 15 (100 nA) |
+| startup | 3 | 47 | 29 (tt, stops with a timestep too small) |
+| mismatch | 30 | 46 | 2 |
+| trim | 3 | 23 | 8 |
+| delay | 3 | 20 | 7 |
+| model | 3 | 6 | 2 |
+| supply | 1 | 6 | 6 |
+| powerdown | 2 | 1 | 1 |
+| stability | 15 | under 1 | under 1 |
+| logic, reset | 2 | under 1 | under 1 |
+| all | | 300 | |
+
+The tt start-up run comes within a minute of its 30-minute limit before it stops, so on a busier machine it
+would time out instead, which fails the same open row.
