@@ -75,6 +75,8 @@ def clock():
     data = read_wrdata(_path("clock.dat"), ["time", "clk", "bgood", "bias_ok"])
     release = crossings(data["time"], data["bias_ok"], 0.5 * vdd, 1)
     ready = crossings(data["time"], data["bgood"], 0.5 * vdd, 1)
+    if release.size == 1:
+        ready = ready[ready > release[0]]
     if release.size != 1 or ready.size == 0:
         raise MeasureError("the clock run needs one bias_ok rise and a BGOOD rise after it")
     rises = crossings(data["time"], data["clk"], 0.5 * vdd, 1)
