@@ -49,12 +49,12 @@ same step, the Newton iterates swing the clock nets far from their final values,
 conduct in those iterates, and the solution can settle in the other state even though the converged clock is
 steady. This is an artefact of the simulation, not a fault of the timer or the logic.
 
-We tried and rejected these remedies, each on the standalone timer and sequencer at tt: a looser reltol of
-1e-3 (BGOOD never rises, even at a 1 ns cap); chgtol of 1e-16 (24 edges at 20 ns); 1 fF on every internal node
-of every cell, or junction areas on every cell device (still wrong at 2 ns and 20 ns); 2 fF to 10 fF of wire load
-on every net of the sequencer (11 to 30 edges); trapezoidal integration (42 edges); and backward Euler
-(`maxord=1`, right but with 3.5 times the time points). These runs used copies of the decks outside the
-repository and are not kept.
+We tried and rejected these remedies at tt. On the timer and sequencer alone: a looser reltol of 1e-3 (BGOOD
+never rises, even at a 1 ns cap), 2 fF to 10 fF of wire load on every net of the sequencer (11 to 30 edges at
+3 ns and 20 ns), trapezoidal integration (42 edges at 2 ns) and backward Euler (`maxord=1`, right but with 3.5
+times the time points). On the sequencer driven by a smooth 80 ns test clock in place of the timer: chgtol of
+1e-16 (24 edges at 20 ns), and 1 fF on every internal node of every cell or junction areas on every cell device
+(still wrong at 2 ns and 20 ns). These runs used copies of the decks outside the repository and are not kept.
 
 ## Fix
 
