@@ -44,8 +44,9 @@ falling clock edges as well as rising ones.
 
 The storage nodes of the kit flip-flops carry about a femtofarad, and the kit netlists give the devices no
 junction area. Over a step of a nanosecond or more that capacitance is negligible against the transistors, so
-each time point solves the latches as static bistable circuits. When a stage of the ring switches inside the
-same step, the Newton iterates swing the clock nets far from their final values, the master's pass gates
+each time point solves the latches as static bistable circuits. Our reading of the trace, which no run has shown
+at the level of single Newton iterations, is this: when a stage of the ring switches inside the same step, the
+Newton iterates swing the clock nets far from their final values, the master's pass gates
 conduct in those iterates, and the solution can settle in the other state even though the converged clock is
 steady. This is an artefact of the simulation, not a fault of the timer or the logic.
 
