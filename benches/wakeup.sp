@@ -7,8 +7,8 @@
 .param code=7
 .param tu={1e-6*max(1, 1e-6/imean)}
 * PD falls at 1 us whatever the light, because the deck starts from its power-down operating point.
-* After BGOOD the run goes on for about 2.5 us at 1 uA and the slow corner, and for about six mirror
-* time constants at 100 nA, long enough for a late edge to show.
+* After BGOOD the run goes on for at least 2.4 us at 1 uA and 21 us at 100 nA (both at ss_cold, the
+* slowest wake-up), so that a late output edge shows.
 .param tpd=1u
 .param tstop={tpd + max(7u, 4*tu)}
 

@@ -15,4 +15,4 @@ Letting the maximum time step grow with the run length (a fiftieth of the time u
 100 nA) let the 100 nA runs finish within the hour, but the count went wrong again at 1 uA: BGOOD rose 2.0 us
 after PD in the function testbench and 3.1 us after it in the wake-up testbench at tt, which run the same
 wake-up. A 2 ns cap made the two agree, but it was later found to lose counts as well, and the testbenches now
-pace the step only while the timer runs (flip-flop-time-step.md).
+pace the step only while the timer runs (see "Flip-flops that miscount at long time steps").
