@@ -106,8 +106,8 @@ estimated wire loads.
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit 7cace25 took
-       2975 s on 8 cores and about 300 minutes of single-thread run time, with no planted fault yet, so the
+     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit d5fe9e2 took
+       2777 s on 8 cores and about 277 minutes of single-thread run time, with no planted fault yet, so the
        30-minute aim is not met.
    * - S1
      - serious
@@ -142,5 +142,5 @@ estimated wire loads.
        time-step note. The wake-up bench prints the clock count with every run.
      - ``clock_count`` at every corner and ``wakeup``. Result, schematic: 34 clocks at every corner with the
        pacer, and in every wake-up run that finished. Runs at 1 uA and 5 uA take 5 to 9 minutes, the 100 nA runs
-       13 to 18 minutes (clean-clone CI run of commit 7cace25). The tt start-up run stops with a timestep too small
+       13 to 18 minutes (clean-clone CI runs of commits 7cace25 and d5fe9e2). The tt start-up run stops with a timestep too small
        after 26 to 29 minutes (open).

@@ -36,7 +36,7 @@ from each node C. A 4-bit trim on the averaging diode sets the trip ratio in ste
 
 ## Results
 
-Each figure comes from `signoff run signoff/soalume.toml` in the clean-clone CI run of commit 7cace25, on the
+Each figure comes from `signoff run signoff/soalume.toml` in the clean-clone CI run of commit d5fe9e2, on the
 transistor-level schematic with estimated wire loads, unless the row says otherwise. No block is drawn yet, so no
 figure is from an extracted layout.
 
@@ -97,26 +97,26 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 ## Continuous integration
 
 `.ci/run` installs the Python packages that the project imports, builds the sequencer netlist and the model,
-runs `make test` and prints `signoff/pending`. The clean-clone run of commit 7cace25 on this 8-core machine took
-2975 s (50 minutes) of wall time and ended in `SIGNOFF OPEN`. The aim of 30 minutes is not met yet.
+runs `make test` and prints `signoff/pending`. The clean-clone run of commit d5fe9e2 on this 8-core machine took
+2777 s (46 minutes) of wall time and ended in `SIGNOFF OPEN`. The aim of 30 minutes is not met yet.
 
 The table gives each bench's minutes of one thread in that run, read from the times of its run folders (signoff
 runs one ngspice thread a worker, eight workers on eight cores).
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| function | 9 | 80 | 18 (ss_cold, 100 nA) |
-| wakeup | 9 | 71 | 15 (100 nA) |
-| startup | 3 | 47 | 29 (tt, stops with a timestep too small) |
-| mismatch | 30 | 46 | 2 |
-| trim | 3 | 23 | 8 |
+| function | 9 | 81 | 15 (100 nA) |
+| wakeup | 9 | 62 | 13 (100 nA) |
+| startup | 3 | 42 | 27 (tt, stops with a timestep too small) |
+| mismatch | 30 | 40 | 2 |
+| trim | 3 | 21 | 7 |
 | delay | 3 | 20 | 7 |
-| model | 3 | 6 | 2 |
-| supply | 1 | 6 | 6 |
+| model | 3 | 5 | 2 |
+| supply | 1 | 5 | 5 |
 | powerdown | 2 | 1 | 1 |
 | stability | 15 | under 1 | under 1 |
 | logic, reset | 2 | under 1 | under 1 |
-| all | | 300 | |
+| all | | 277 | |
 
-The tt start-up run comes within a minute of its 30-minute limit before it stops, so on a busier machine it
-would time out instead, which fails the same open row.
+The tt start-up run takes 26 to 29 minutes before it stops, close to its 30-minute limit, so on a busier
+machine it would time out instead, which fails the same open row.
