@@ -26,7 +26,7 @@ xbias vdd 0 iref pd pda pdb vbn vbp vbpc vbnc ifloor bias_ok soalume_bias
 vfloor ifloor 0 {{vdd/2}}
 """
 
-CORE = """xcore vdd 0 sum t0 t1 t2 t3 t4 t5 t6 t7 h0 h1 h2 h3 h4 h5 h6 h7 tmr vbnc
+CORE = """xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 h0 h1 h2 h3 h4 h5 h6 h7 tmr vbnc
 + trim0 trim1 trim2 trim3 pda soalume_core
 vtrim0 trim0 0 {{vdd}}
 vtrim1 trim1 0 {{vdd}}
@@ -36,7 +36,8 @@ vt0 t0 0 {{vdd/2}}
 vh0 h0 0 {{vdd/2}}
 vtmr tmr 0 {{vdd/2}}
 vothers others 0 {{vdd/2}}
-""" + "".join(f"rt{k} t{k} others 1\nrh{k} h{k} others 1\n" for k in range(1, 8))
+""" + "".join(f"xthreshold{k} vdd 0 t{k} mt{k} vbnc soalume_threshold\n" for k in range(8)) + "".join(
+    f"rt{k} t{k} others 1\nrh{k} h{k} others 1\n" for k in range(1, 8))
 
 FRONT_END = """* front end: copy gains and mirror settling
 {bias}{core}

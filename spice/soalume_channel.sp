@@ -1,6 +1,10 @@
-* Soalume channel: RGC input, regulation amplifier and comparator
-.subckt soalume_channel VDD VSS IN SUM C H CMP VBP VBPC VBN PDA PDB
+* Soalume channel: RGC input, regulation amplifier, threshold cascode and comparator
+.subckt soalume_channel VDD VSS IN SUM MT H CMP VBP VBPC VBN VBNC PDA PDB
 xamplifier VDD VSS IN gate VBP soalume_rgcamp
 xinput VDD VSS IN gate C SUM VBPC PDA PDB soalume_input
+xthreshold VDD VSS C MT VBNC soalume_threshold
 xcompare VDD VSS C H CMP VBN VBP PDA PDB soalume_compare
+
+* node C runs a few micrometres from the cascode to the comparator
+cwire_c C VSS 5f
 .ends soalume_channel

@@ -1,5 +1,5 @@
 * soalume_core: averaging diode with trim, threshold, timer and hysteresis mirrors
-.subckt soalume_core VDD VSS SUM T0 T1 T2 T3 T4 T5 T6 T7 H0 H1 H2 H3 H4 H5 H6 H7 TMR VBNC
+.subckt soalume_core VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 H0 H1 H2 H3 H4 H5 H6 H7 TMR VBNC
 + TRIM0 TRIM1 TRIM2 TRIM3 PDA
 
 * Every matched device is one finger (nfet_01v8 W=4 L=8) and a unit is six fingers.
@@ -92,77 +92,55 @@ XF75 TD3 SUM K16 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=
 XF76 K16 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim bit 3 stack
 
 * threshold mirrors and timer copy
+* The threshold cascodes sit in the channels, beside the comparator, so node C stays short.
 XF77 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF78 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF79 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF80 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF81 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF82 MT0 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT0 T0 VBNC MT0 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT0 VDD VBNC T0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF83 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF84 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF85 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF86 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF87 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF88 MT1 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT1 T1 VBNC MT1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT1 VDD VBNC T1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF89 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF90 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF91 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF92 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF93 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF94 MT2 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT2 T2 VBNC MT2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT2 VDD VBNC T2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF95 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF96 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF97 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF98 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF99 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF100 MT3 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT3 T3 VBNC MT3 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT3 VDD VBNC T3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF101 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF102 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF103 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF104 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF105 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF106 MT4 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT4 T4 VBNC MT4 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT4 VDD VBNC T4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF107 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF108 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF109 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF110 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF111 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF112 MT5 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT5 T5 VBNC MT5 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT5 VDD VBNC T5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF113 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF114 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF115 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF116 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF117 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF118 MT6 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT6 T6 VBNC MT6 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT6 VDD VBNC T6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
-
 XF119 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF120 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF121 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF122 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF123 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF124 MT7 SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
-XCT7 T7 VBNC MT7 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low VGS at 5 uA
-XLT7 VDD VBNC T7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, no leakage at trip
 
 XF125 MTMR SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
 XF126 MTMR SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger, matched to diode
