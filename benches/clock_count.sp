@@ -1,12 +1,14 @@
 * Soalume timer and sequencer: clock edges counted from the release to BGOOD
 * The timer is starved by a sink that turns off as its node reaches VSS, like the
 * core's mirror output. tmax sets the simulator's largest time step, and pace=1
-* adds the step pacer of the whole-circuit testbenches.
+* adds the step pacer of the whole-circuit testbenches with its period pacing.
 .include benches/lib/fixture.sp
 .include benches/lib/pacer.sp
 .param tmax=1n
 .param pace=0
 .param istarve=1.03u
+.param pacing=12n
+.param tstop=6u
 
 vsupply vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
@@ -19,10 +21,10 @@ xsequencer vdd 0 clk pd bias_ok vdd 0 vdd 0 0 vdd 0 vdd
 + out0 out1 out2 out3 out4 out5 out6 out7 bgood osc_en soalume_sequencer
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
 bpace enable 0 v = pace*v(osc_en)
-xpacer enable step_pacer
+xpacer enable step_pacer period={pacing}
 
 .options method=gear
-.tran 1n 6u 0 {tmax}
+.tran 1n {tstop} 0 {tmax}
 
 .control
 save v(clk) v(bgood) v(bias_ok)
