@@ -45,7 +45,7 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 xpacer xdut.osc_en step_pacer
 
-.options method=gear
+.options method=gear klu
 .tran 2n {tstop} 0 {tu/50}
 
 .control

@@ -66,3 +66,24 @@ at steps of about 1 ns exactly while `osc_en` is high. The pacer reads `osc_en` 
 and loads nothing of the macro. Once `ready` is set the step may grow to a fiftieth of the time unit (20 ns at
 1 uA, 200 ns at 100 nA). The wake-up testbench prints `clock_edges` with every run, so a lost count shows in the
 results.
+
+## What the pacer costs
+
+The pacer sets the cost of every wake-up: about one time point a nanosecond while the timer runs, so a wake-up
+of 15 us at 100 nA is about 15,000 points before the macro can take long steps. We tried to spend fewer points
+there, with `clock_count` at tt (`--at istarve=... --at tstop=25u --at tmax=20n --at pace=1 --at pacing=...`).
+
+| Starving current | Pacer period | Edges | Points |
+|---|---|---|---|
+| 1.03 uA | 12 ns | 34 | |
+| 1.03 uA | 24 ns | 31 | |
+| 130 nA | 12 ns | 34 | 25,517 |
+| 130 nA | 48 ns | 32 | |
+| 130 nA | 96 ns | BGOOD never rises | |
+
+So the pacer period cannot grow with the clock period: the flip-flops need short steps around the timer's
+switching whatever the current. Pacing only while a ring node is between the rails (a Gaussian window on the
+ring nodes n1 and n4, 10 % of VDD wide) still counted 34 at 130 nA but saved only 12 % of the points (22,575),
+because at low current the starved ring nodes are in transit most of the period. A narrower window (5 %)
+failed. With the pacer, a looser reltol of 1e-3 also fails (154 edges at 1.03 uA, no BGOOD at 130 nA). These
+runs used a working copy of the clock_count deck with the window added, which is not kept.
