@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model model-sweeps sequencer test pytest signoff demo clean
+.PHONY: all setup model model-sweeps sequencer layout core-png test pytest signoff demo clean
 
-all: sequencer model
+all: sequencer model layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -26,6 +26,18 @@ build/rtl/soalume_sequencer.v: rtl/soalume_sequencer.sv rtl/synth.tcl
 build/spice/soalume_sequencer.sp: build/rtl/soalume_sequencer.v soalume/netlist.py
 	mkdir -p build/spice
 	$(PYTHON) -m soalume.netlist $< -o $@
+
+# The layout scripts need KLayout's Python module.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/gds/soalume_core.gds
+
+build/gds/soalume_core.gds: layout/soalume_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/soalume_core.py $@
+
+core-png: build/gds/soalume_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/soalume_core.png
 
 test: pytest signoff
 
