@@ -1,23 +1,32 @@
-* Soalume trip point of channel 0: a ramp up and down against seven channels at the mean
+* Soalume trip point of channel 0: a DC sweep up and back down against seven channels at the mean
 .param imean=1u
 .param code=7
-.param span=0.08 tramp=1000u
+.param span=0.08
 .include benches/lib/analog.sp
 
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
 
-* channel 0 ramps through the mean after 20 us of settling
-ilight0 light0 0 pwl(0 {(1-span)*imean} 20u {(1-span)*imean} {20u+tramp} {(1+span)*imean}
-+ {20u+2*tramp} {(1-span)*imean})
+* The trip is a static fold of the comparator's hysteresis loop, so a DC sweep whose every point starts
+* from the one before finds both edges, without the lag of a ramp. The timer is parked (EN low) as it is
+* once BGOOD is set, and the post script checks that BIAS_OK, the wake latch, is high at every point.
+vsweep sweep 0 0
+bphoto0 light0 0 i={imean}*(1+{span}*(1-2*abs(1-v(sweep))))
 .csparam imean={imean}
 
-.options method=gear
-.tran 0.1u {20u+2*tramp} 0 0.2u
+* a point that does not converge falls back to a fresh operating point, which can lose the branch
+.options itl2=200
 
 .control
-save i(vsense0) v(cmp0)
-run
+save i(vsense0) v(cmp0) v(bias_ok)
+
+* HSPICE mode, which the kit needs while the netlist is read, starts every DC point from a fresh
+* operating point. Reading an empty script with ngbehavior=a clears that mode for the sweep.
+echo "*ng_script" > follow.cir
+set ngbehavior=a
+source follow.cir
+
+dc vsweep 0 2 1m
 let ratio = 8*i(vsense0)/(i(vsense0)+7*imean)
-wrdata trip.dat ratio v(cmp0)
+wrdata trip.dat ratio v(cmp0) v(bias_ok)
 .endc
 .end

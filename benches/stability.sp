@@ -42,17 +42,9 @@ let ibrk2 = vinj#branch
 let loop = -1/(1-1/(2*(ac1.ibrk1*vbrk2-ac1.vbrk1*ibrk2)+ac1.vbrk1+ibrk2))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-let dc_gain = loop_db[0]
-echo "dc_loop_gain_db = $&dc_gain"
-* a loop gain that never reaches 0 dB cannot ring, so it is reported as 180 deg
-if dc_gain < 0
-  let pm = 180
-else
-  meas ac f_unity when loop_db=0 fall=1
-  meas ac ph_unity find loop_deg at=f_unity
-  let pm = 180 + ph_unity
-  echo "unity_hz = $&f_unity"
-end
-echo "phase_margin_deg = $&pm"
+* margin over every unity crossing, in the post script
+let loop_db = real(loop_db)
+let loop_deg = real(loop_deg)
+wrdata loop.dat loop_db loop_deg
 .endc
 .end

@@ -34,18 +34,23 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
 xpacer xdut.osc_en step_pacer
 
+.csparam supply={vdd}
 .options method=gear
 .tran 2n 11u 0 20n
 
 .control
 save i(vsupply) i(viref) v(bgood)
 run
-meas tran isupply avg i(vsupply) from=8u to=11u
-meas tran iref_pin avg i(viref) from=8u to=11u
-meas tran ready find v(bgood) at=8u
+* The average starts 1 us after BGOOD, once the outputs have settled. Without BGOOD the measure fails,
+* and so does the run.
+let half = supply/2
+meas tran ready when v(bgood)=$&half rise=1
+let settled = ready+1u
+meas tran isupply avg i(vsupply) from=$&settled to=11u
+meas tran iref_pin avg i(viref) from=$&settled to=11u
 let idd_ua = (iref_pin-isupply)*1e6
-let bgood_high = ready > 0.9
+let ready_us = ready*1e6
+echo "ready_us = $&ready_us"
 echo "idd_ua = $&idd_ua"
-echo "bgood_at_8us = $&bgood_high"
 .endc
 .end

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, bit_errors, count_edges, crossings, decision_delays, read_wrdata, trip_ratio,
-                      worst)
+from .measure import (MeasureError, bit_errors, check_log, count_edges, crossings, decision_delays, read_wrdata,
+                      sweep_trips, wake_time, worst)
 
 CHANNELS = range(8)
 
@@ -45,18 +45,15 @@ def function(settle, name="function.dat"):
 def wakeup(settle):
     vdd = _vdd()
     data, currents, outputs = _traces("wakeup.dat")
-    falls = crossings(data["time"], data["pd"], 0.5 * vdd, -1)
-    if falls.size != 1:
-        raise MeasureError("the wake-up run needs exactly one falling PD edge")
     edges, _ = bit_errors(data["time"], currents, outputs, data["bgood"], vdd, settle)
-    rises = crossings(data["time"], data["bgood"], 0.5 * vdd, 1)
     figures = {"false_edges": edges}
-    if rises.size:
-        figures["wake_us"] = (rises[0] - falls[0]) * 1e6
-    else:
+    wake = wake_time(data["time"], outputs, data["bgood"], data["pd"], vdd)
+    if wake is None:
+        falls = crossings(data["time"], data["pd"], 0.5 * vdd, -1)
         figures["wake_us"] = (data["time"][-1] - falls[0]) * 1e6
         figures["bgood_missing"] = 1
         return figures
+    figures["wake_us"] = wake * 1e6
     figures["clock_edges"] = clock()["clock_edges"]
     return figures
 
@@ -85,24 +82,52 @@ def clock():
             "late_edges": count_edges(data["time"], data["bgood"], 0.5 * vdd, start=ready[0] + 1e-12)}
 
 
-SETTLE = 20e-6
-
-
 def trip():
     vdd = _vdd()
-    data = read_wrdata(_path("trip.dat"), ["time", "ratio", "cmp0"])
-    keep = data["time"] >= SETTLE
-    trips = trip_ratio(data["time"][keep], data["ratio"][keep], data["cmp0"][keep], 0.5 * vdd)
+    try:
+        check_log(open(_path("run.log")).read(), "run.log")
+    except OSError as error:
+        raise MeasureError(f"cannot read run.log: {error.strerror}") from None
+    trips = sweep_trips(_path("trip.dat"), vdd)
     return {"trip_up": trips.rising, "trip_down": trips.falling,
             "trip_pct": (trips.centre - 1.0) * 100.0,
             "hysteresis_pct": (trips.rising - trips.falling) * 100.0}
+
+
+def stability():
+    """Phase margin from the loop gain over frequency, the least over every crossing of unity gain.
+
+    The phase is continuous from the lowest frequency, where the loop gain of this negative feedback
+    loop is real and positive, so a crossing past -180 degrees reads as a negative margin.
+    """
+    data = read_wrdata(_path("loop.dat"), ["frequency", "gain_db", "phase_deg"])
+    gain, phase = data["gain_db"], data["phase_deg"]
+    if abs(phase[0]) > 45.0:
+        raise MeasureError("the loop gain is not real and positive at the lowest frequency")
+    figures = {"peak_gain_db": float(gain.max())}
+    above = gain >= 0
+    crossing = np.nonzero(above[:-1] != above[1:])[0]
+    # below unity at every frequency the loop cannot ring
+    if gain.max() < 0:
+        figures["phase_margin_deg"] = 180.0
+        return figures
+    if crossing.size == 0:
+        raise MeasureError("the loop gain stays above unity over the whole sweep")
+    margins = []
+    for index in crossing:
+        share = gain[index] / (gain[index] - gain[index + 1])
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180.0 + angle)
+    figures["unity_crossings"] = len(margins)
+    figures["phase_margin_deg"] = min(margins)
+    return figures
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
-             "clock": clock}
+             "clock": clock, "stability": stability}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2

@@ -59,18 +59,48 @@ def value_at(time, signal, when):
 
 
 def trip_ratio(sweep, ratio, output, threshold):
-    """Channel-to-mean ratio at the first rising and the first falling output edge.
+    """Channel-to-mean ratio at the rising and the falling output edge of one sweep up and back down.
 
-    sweep orders the samples (time of a ramp, or the index of a DC sweep up and then down), ratio is the
-    channel current over the array mean at each sample, output is the comparator or pin voltage.
+    sweep orders the samples (time of a ramp, or the variable of a DC sweep up and then down), ratio is the
+    channel current over the array mean at each sample, output is the comparator or pin voltage. The output
+    must start low, rise exactly once before the ratio's maximum and fall exactly once after it.
     """
     sweep, ratio, output = _checked(sweep, ratio, output)
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError("the sweep does not run forwards")
+    if not output[0] < threshold:
+        raise MeasureError("the output does not start low")
+    peak = sweep[int(np.argmax(ratio))]
+    if peak in (sweep[0], sweep[-1]):
+        raise MeasureError("the ratio does not rise and fall back")
     ups = crossings(sweep, output, threshold, 1)
     downs = crossings(sweep, output, threshold, -1)
-    if ups.size == 0 or downs.size == 0:
-        raise MeasureError("the output does not switch both ways")
+    if ups.size != 1 or downs.size != 1:
+        raise MeasureError(f"the output rises {ups.size} and falls {downs.size} times, not once each")
+    if not ups[0] <= peak <= downs[0]:
+        raise MeasureError("the output does not rise before the ratio's maximum and fall after it")
     return Trips(rising=float(np.interp(ups[0], sweep, ratio)),
                  falling=float(np.interp(downs[0], sweep, ratio)))
+
+
+def sweep_trips(path, vdd, output="cmp0", awake="bias_ok"):
+    """Trips of one DC sweep up and back down, written by wrdata as ratio, output and the awake flag.
+
+    A sweep that loses its branch reads no hysteresis, so the rising trip must lie above the falling one.
+    """
+    data = read_wrdata(path, ["sweep", "ratio", output] + ([awake] if awake else []))
+    if awake and np.any(data[awake] < 0.5 * vdd):
+        raise MeasureError(f"{path}: {awake} is low at some point of the sweep")
+    trips = trip_ratio(data["sweep"], data["ratio"], data[output], 0.5 * vdd)
+    if not trips.rising > trips.falling:
+        raise MeasureError(f"{path}: the rising trip does not lie above the falling one")
+    return trips
+
+
+def check_log(text, name="the log"):
+    """Fail on a log whose operating point fell back to a transient, which leaves latches undecided."""
+    if "Transient op" in text:
+        raise MeasureError(f"{name}: the operating point fell back to a transient")
 
 
 def worst(values):
@@ -166,49 +196,76 @@ def stable_intervals(time, currents, tolerance=1e-12):
     return [(a, b) for a, b in intervals if b > a]
 
 
-def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=0.0):
-    """Wrong bits and spurious edges of the outputs against the ideal mean comparison.
+def _edge_times(time, signal, level):
+    return np.sort(np.concatenate([crossings(time, signal, level, 1), crossings(time, signal, level, -1)]))
 
-    A stable stretch that ends after BGOOD rises is checked at its end: each output must read
-    its channel's current against the mean of all. Within a stretch an output may change once,
-    and only where its expected bit changed or BGOOD rose; any other edge counts. Before BGOOD
-    every output must stay low. Stretches shorter than settle are not checked for level.
-    Returns (errors, checks).
+
+def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=5e-9):
+    """Wrong bits and false edges of the outputs against the ideal mean comparison.
+
+    Every output stays low until BGOOD rises. BGOOD opens the outputs, so in the stretch of constant light
+    that holds BGOOD's rise an output whose channel lies above the mean rises once, within guard of BGOOD,
+    and has no other edge. In each later stretch an output may change once, and only where its expected
+    bit changed. A stretch that lasts settle after BGOOD is checked at its end. Returns (errors, checks).
+    The default guard is half the 10 ns clock period, because BGOOD and the output gates follow the same
+    flip-flop and their edges lie a gate delay or two apart.
     """
     time, bgood = _checked(time, bgood)
     currents = np.asarray(currents, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
-    if currents.shape != outputs.shape or currents.shape[1] != time.size:
+    if currents.ndim != 2 or currents.shape != outputs.shape or currents.shape[1] != time.size:
         raise MeasureError("currents and outputs must be channel by time arrays of equal shape")
+    channels = outputs.shape[0]
     half = 0.5 * vdd
     rises = crossings(time, bgood, half, 1)
-    errors = 0
-    checks = 0
     if rises.size == 0:
-        return currents.shape[0], currents.shape[0]
+        return channels, channels
     ready = rises[0]
-    errors += rises.size - 1 + crossings(time, bgood, half, -1).size
+    errors = rises.size - 1 + crossings(time, bgood, half, -1).size
+    edges = [_edge_times(time, outputs[channel], half) for channel in range(channels)]
+    errors += sum(int(np.sum(times < ready - guard)) for times in edges)
 
-    for channel in range(outputs.shape[0]):
-        errors += count_edges(time, outputs[channel], half, stop=ready - guard)
-
+    intervals = stable_intervals(time, currents)
+    if not intervals:
+        raise MeasureError("the light never holds still")
+    checks = 0
     previous = None
-    for start, end in stable_intervals(time, currents):
-        if end <= ready:
-            previous = None
+    for index, (start, end) in enumerate(intervals):
+        opening = time[0] if index == 0 else start
+        closing = intervals[index + 1][0] if index + 1 < len(intervals) else np.inf
+        if closing <= ready - guard:
             continue
-        index = np.searchsorted(time, 0.5 * (start + end))
-        levels = currents[:, index]
+        levels = currents[:, np.searchsorted(time, 0.5 * (start + end))]
         expected = levels > levels.mean()
-        window_start = max(start, ready - guard)
-        for channel in range(outputs.shape[0]):
-            allowed = 1 if (previous is None or expected[channel] != previous[channel]) else 0
-            edges = count_edges(time, outputs[channel], half, start=window_start, stop=end)
-            errors += max(0, edges - allowed)
+        for channel in range(channels):
+            times = edges[channel]
+            times = times[(times >= max(opening, ready - guard)) & (times < closing)]
+            if previous is None:
+                allowed = int(expected[channel] and np.any(np.abs(times - ready) <= guard))
+            else:
+                allowed = int(expected[channel] != previous[channel])
+            errors += max(0, times.size - allowed)
         if end - max(start, ready) >= settle:
-            bits = np.array([value_at(time, outputs[channel], end) > half
-                             for channel in range(outputs.shape[0])])
+            bits = np.array([value_at(time, outputs[channel], end) > half for channel in range(channels)])
             errors += int(np.sum(bits != expected))
-            checks += outputs.shape[0]
+            checks += channels
         previous = expected
     return errors, checks
+
+
+def wake_time(time, outputs, bgood, pd, vdd):
+    """Time from PD's fall to the later of BGOOD's rise and the last output edge; None without BGOOD."""
+    time, bgood, pd = _checked(time, bgood, pd)
+    half = 0.5 * vdd
+    falls = crossings(time, pd, half, -1)
+    if falls.size != 1:
+        raise MeasureError("the wake-up run needs exactly one falling PD edge")
+    rises = crossings(time, bgood, half, 1)
+    if rises.size == 0:
+        return None
+    last = rises[0]
+    for output in np.asarray(outputs, dtype=float):
+        times = _edge_times(time, output, half)
+        if times.size:
+            last = max(last, times[-1])
+    return float(last - falls[0])

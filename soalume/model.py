@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, crossings, read_wrdata, trip_ratio, worst
-from .trim import IMEAN, Window, deck, environment, simulate, stimulus, window_trips
+from .measure import MeasureError, crossings, read_wrdata, sweep_trips, trip_ratio, worst
+from .trim import IMEAN, STEP, Window, deck, environment, follow, simulate, window_trips
 
 OSDI = Path("build/model/soalume.osdi")
 CODE = 7
@@ -65,42 +65,49 @@ set appendwrite
 .end
 """
 
+# Node C is loaded as in the channel: the threshold cascode sinks the core's mirror current and H is sunk
+# by the core's hysteresis copy, so the switch carries its real current while OUT is low and its leakage
+# while OUT is high. An ideal sink on C left the node undefined below the threshold, and the sweep jumped
+# branches at ss_cold. The offset is the falling trip over the threshold current that vt0 senses.
 COMPARE = """* comparator: offset of node C
-{bias}
-xcompare vdd 0 c h out vbn vbp pda pdb soalume_compare
-rh h 0 1g
-ithreshold c 0 1u
+{bias}{core}
+isum 0 sum 8u
+xcompare vdd 0 c h0 out vbn vbp pda pdb soalume_compare
+cwire_h h0 0 20f
+cwire_c c 0 5f
 isource 0 c 1u
 .control
+{follow}
 dc isource 0.98u 1.02u 0.1n
-wrdata {folder}/compare_up.dat v(out)
+wrdata {folder}/compare_up.dat v(out) i(vt0)
 dc isource 1.02u 0.98u -0.1n
-wrdata {folder}/compare_down.dat v(out)
+wrdata {folder}/compare_down.dat v(out) i(vt0)
 .endc
 .end
 """
 
-MODEL = """* Verilog-A model: channel 0 ramps against seven channels at the mean
+# The model is swept in DC like the transistors (the trim bench's corner check), so both give the static
+# trip and no ramp's lag enters the agreement.
+MODEL = """* Verilog-A model: channel 0 sweeps against seven channels at the mean
 .model soalume soalume_model gain1={gain1:.6g} gain2={gain2:.6g} average={average:.6g} step={step:.6g}
 + code={code} hysteresis={hysteresis:.6g} offset={offset:.6g} tau={tau:.6g} vdd={vdd:.6g}
 .temp {temp:g}
 nmodel in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 0 soalume
 vsense0 in0 light0 0
-{light}
-""" + "".join(f"ilight{k} in{k} 0 {IMEAN:g}\n" for k in range(1, 8)) + """.options method=gear
-.tran 0.1u {stop:.9e} 0 0.2u
-.control
+vsweep sweep 0 0
+bphoto0 light0 0 i={imean:g}*({low:.6f}+{span2:.6f}*(1-abs(1-v(sweep))))
+""" + "".join(f"ilight{k} in{k} 0 {IMEAN:g}\n" for k in range(1, 8)) + """.control
 pre_osdi {osdi}
-save i(vsense0) v(out0)
-run
+{follow}
+dc vsweep 0 2 {step_size:g}
 let ratio = 8*i(vsense0)/(i(vsense0)+{rest:g})
 wrdata {data} ratio v(out0)
 .endc
 .end
 """
 
-# the slow ramp of the trim bench's corner check, about code 7's nominal trip
-RAMP = [Window(7, 1.0, 0.025, 1000e-6)]
+# the trim bench's corner check, about code 7's nominal trip
+WINDOW = Window(7, 1.0, 0.025)
 
 
 def front_end(folder):
@@ -133,12 +140,31 @@ def core(folder):
 
 
 def compare(folder, vdd):
-    up = read_wrdata(folder / "compare_up.dat", ["sweep", "out"])
-    down = read_wrdata(folder / "compare_down.dat", ["sweep", "out"])
+    """Comparator offset as a share of the threshold, from the falling trip, where the switch is open.
+
+    The threshold current that vt0 senses steps when node C snaps, so each trip is divided by the
+    threshold on the branch that the output leaves, at the last point before its edge.
+    """
+    up = read_wrdata(folder / "compare_up.dat", ["sweep", "out", "threshold"])
+    down = read_wrdata(folder / "compare_down.dat", ["sweep", "out", "threshold"])
     sweep = np.concatenate([up["sweep"], down["sweep"]])
+    output = np.concatenate([up["out"], down["out"]])
+    threshold = np.abs(np.concatenate([up["threshold"], down["threshold"]]))
+    if not np.all(threshold > 0):
+        raise MeasureError("the threshold carries no current")
     order = np.arange(sweep.size, dtype=float)
-    trips = trip_ratio(order, sweep / 1e-6, np.concatenate([up["out"], down["out"]]), 0.5 * vdd)
-    return trips.centre - 1.0
+    trips = trip_ratio(order, sweep, output, 0.5 * vdd)
+    rise = int(crossings(order, output, 0.5 * vdd, 1)[0])
+    fall = int(crossings(order, output, 0.5 * vdd, -1)[0])
+    rising, falling = trips.rising / threshold[rise], trips.falling / threshold[fall]
+    if not rising > falling:
+        raise MeasureError("the comparator shows no hysteresis with H loaded")
+    return float(falling - 1.0)
+
+
+def agreement(model, transistors):
+    """The worse of the model's rising and falling trip against the transistors', in percentage points."""
+    return abs(worst([model.rising - transistors.rising, model.falling - transistors.falling])) * 100.0
 
 
 def main():
@@ -153,6 +179,7 @@ def main():
         head = f".include {header}\n.include {netlist}\n"
         bias = BIAS.format(root=root)
         core_text = CORE.format()
+        steps = "\n".join(follow(folder))
 
         simulate("front_end", head + FRONT_END.format(bias=bias, core=core_text, folder=folder), folder, temp)
         gain1, gain2, tau = front_end(folder)
@@ -165,20 +192,21 @@ def main():
                  folder, temp)
         average, step, hysteresis = core(folder)
 
-        simulate("compare", head + COMPARE.format(bias=bias, folder=folder), folder, temp)
+        loaded = core_text.replace("vh0 h0 0 {vdd/2}\n", "").replace("vt0 t0 0 {vdd/2}", "vt0 c t0 0")
+        simulate("compare", head + COMPARE.format(bias=bias, core=loaded, folder=folder, follow=steps),
+                 folder, temp)
         offset = compare(folder, vdd)
 
-        light, stop = stimulus(RAMP, vdd)
-        light = light.splitlines()[0]
-        simulate("model", MODEL.format(gain1=gain1, gain2=gain2, average=average, step=step, code=7,
+        simulate("model", MODEL.format(gain1=gain1, gain2=gain2, average=average, step=step, code=WINDOW.code,
                                        hysteresis=hysteresis, offset=offset, tau=tau, vdd=vdd, osdi=osdi,
-                                       light=light, stop=stop, rest=7 * IMEAN, temp=temp,
+                                       imean=IMEAN, low=WINDOW.centre - WINDOW.span, span2=2 * WINDOW.span,
+                                       follow=steps, step_size=STEP, rest=7 * IMEAN, temp=temp,
                                        data=folder / "model.dat"), folder, temp)
-        model = window_trips(folder / "model.dat", RAMP, vdd)[0]
+        model = sweep_trips(folder / "model.dat", vdd, output="out0", awake=None)
 
-        simulate("transistors", deck("transistors, code 7", header, netlist, RAMP, vdd,
-                                     folder / "transistors.dat"), folder, temp)
-        transistors = window_trips(folder / "transistors.dat", RAMP, vdd)[0]
+        simulate("transistors", deck("transistors, code 7", header, netlist, [WINDOW], vdd, folder,
+                                     "transistors"), folder, temp)
+        transistors = window_trips(folder, "transistors", [WINDOW], vdd)[0]
     except (MeasureError, OSError, ValueError) as error:
         print(f"soalume.model: {error}", file=sys.stderr)
         return 1
@@ -189,8 +217,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model_trip_pct = {(model.centre - 1) * 100:.4f}")
     print(f"transistor_trip_pct = {(transistors.centre - 1) * 100:.4f}")
-    difference = worst([model.rising - transistors.rising, model.falling - transistors.falling])
-    print(f"agreement_pp = {abs(difference) * 100:.4f}")
+    print(f"agreement_pp = {agreement(model, transistors):.4f}")
     return 0
 
 

@@ -11,11 +11,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
-
-from .measure import MeasureError, read_wrdata, trip_ratio
-from .model import OSDI
-from .trim import IMEAN, SETTLE, Window, stimulus
+from .measure import MeasureError, read_wrdata, sweep_trips
+from .model import MODEL, OSDI
+from .trim import IMEAN, STEP, Window, follow
 
 PARAMETERS = ("gain1", "gain2", "average", "step_pct", "hysteresis_pct", "offset_pct", "tau_us")
 CONTRASTS = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2)
@@ -51,20 +49,15 @@ def run(deck, folder, name):
 def trim_sweep(found, folder, osdi):
     rows = []
     for code in range(16):
-        window = [Window(code, 1.0 + 0.0105 * (7 - code), 0.03, 300e-6)]
-        light, stop = stimulus(window, 1.8)
-        deck = "\n".join([
-            f"* model, code {code}", model_card(found, code),
-            "nmodel in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 0 soalume",
-            "vsense0 in0 light0 0", light.splitlines()[0],
-            *[f"ilight{k} in{k} 0 {IMEAN:g}" for k in range(1, 8)],
-            f".tran 0.1u {stop:.9e} 0 0.2u", ".control", f"pre_osdi {osdi}", "run",
-            f"let ratio = 8*i(vsense0)/(i(vsense0)+{7 * IMEAN:g})",
-            f"wrdata {folder}/code{code}.dat ratio v(out0)", ".endc", ".end"])
+        window = Window(code, 1.0 + 0.0105 * (7 - code), 0.03)
+        deck = MODEL.format(gain1=found["gain1"], gain2=found["gain2"], average=found["average"],
+                            step=found["step_pct"] / 100, code=code, hysteresis=found["hysteresis_pct"] / 100,
+                            offset=found["offset_pct"] / 100, tau=found["tau_us"] * 1e-6, vdd=1.8, osdi=osdi,
+                            imean=IMEAN, low=window.centre - window.span, span2=2 * window.span,
+                            follow="\n".join(follow(folder)), step_size=STEP, rest=7 * IMEAN, temp=27,
+                            data=folder / f"code{code}.dat")
         run(deck, folder, f"code{code}")
-        data = read_wrdata(folder / f"code{code}.dat", ["time", "ratio", "out0"])
-        keep = data["time"] >= SETTLE
-        trips = trip_ratio(data["time"][keep], data["ratio"][keep], data["out0"][keep], 0.9)
+        trips = sweep_trips(folder / f"code{code}.dat", 1.8, output="out0", awake=None)
         rows.append((code, trips.rising, trips.falling))
     return rows
 

@@ -1,9 +1,4 @@
-"""Trim search and trip error on transistors, run as the command of the trim bench.
-
-The code is chosen at 27 C and 1.8 V in the corner's own process, from one transient that visits all
-16 codes with channel 0 ramping through each code's trip. The trip error of channel 0 is then measured
-with that code at the corner's own supply and temperature, with a slower ramp.
-"""
+"""Trim search and trip error on transistors, run as the command of the trim bench."""
 
 import os
 import re
@@ -13,62 +8,62 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, read_wrdata, trip_ratio, worst
+from .measure import MeasureError, check_log, sweep_trips
 
 ANALOG = "benches/lib/analog.sp"
 CODES = range(16)
 IMEAN = 1e-6
-SETTLE = 20e-6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+NOMINAL = 7
+STEP = 1e-3
+SEARCH_STEP = 2e-3
+
+# The trip is a static fold of the comparator's hysteresis loop, so a DC sweep of channel 0 up and back
+# down, each point starting from the one before, finds both edges without the lag of a ramp. The timer
+# sits parked with EN low, as it does once BGOOD is set, and every sweep point checks that BIAS_OK
+# (the wake latch) is high.
+
+
+def follow(folder):
+    """Control lines that let the DC sweeps below follow a branch.
+
+    HSPICE mode, which the kit needs while the netlist is read, starts every DC point from a fresh
+    operating point and so loses the hysteresis branch. Reading an empty script with ngbehavior=a
+    clears that mode for the sweeps that follow.
+    """
+    script = folder / "follow.cir"
+    return [f'echo "*ng_script" > {script}', "set ngbehavior=a", f"source {script}"]
 
 
 class Window:
-    """One trim code held while channel 0 ramps from centre - span to centre + span and back."""
+    """One trim code held while channel 0 sweeps from centre - span to centre + span and back."""
 
-    def __init__(self, code, centre, span, ramp):
-        self.code, self.centre, self.span, self.ramp = code, centre, span, ramp
-
-    @property
-    def length(self):
-        return SETTLE + 2 * self.ramp
+    def __init__(self, code, centre, span):
+        self.code, self.centre, self.span = code, centre, span
 
 
-def stimulus(windows, vdd):
-    """Channel 0 and TRIM sources for a run of windows, each pin behind 1 kOhm."""
-    light = [(0.0, (windows[0].centre - windows[0].span) * IMEAN)]
-    trims = [[(0.0, vdd * ((windows[0].code >> bit) & 1))] for bit in range(4)]
-    start = 0.0
-    for window in windows:
-        low, high = ((window.centre - window.span) * IMEAN, (window.centre + window.span) * IMEAN)
-        if start > 0:
-            light.append((start + 10e-9, low))
-            for bit in range(4):
-                trims[bit].append((start, trims[bit][-1][1]))
-                trims[bit].append((start + 10e-9, vdd * ((window.code >> bit) & 1)))
-        light += [(start + SETTLE, low), (start + SETTLE + window.ramp, high),
-                  (start + window.length, low)]
-        start += window.length
-
-    def pwl(points):
-        return " ".join(f"{time:.9e} {value:.9e}" for time, value in points)
-
-    lines = [f"ilight0 light0 0 pwl({pwl(light)})"]
+def sweeps(windows, vdd, folder, name, step=STEP):
+    """Stimulus and control lines for one DC sweep a window, each written to NAME_INDEX.dat."""
+    lines = ["vsweep sweep 0 0", "vlow low 0 1", "vhigh high 0 1",
+             f"bphoto0 light0 0 i={IMEAN:g}*(v(low)+(v(high)-v(low))*(1-abs(1-v(sweep))))"]
     for bit in range(4):
-        lines.append(f"vtrim{bit} trimsource{bit} 0 pwl({pwl(trims[bit])})")
-        lines.append(f"rtrim{bit} trimsource{bit} trim{bit} 1k")
-    return "\n".join(lines), start
+        lines += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
+    lines += [".options itl2=200", ".control", "save i(vsense0) v(cmp0) v(bias_ok)", *follow(folder)]
+    for index, window in enumerate(windows):
+        lines += [f"alter vtrim{bit} dc={vdd * ((window.code >> bit) & 1):g}" for bit in range(4)]
+        lines += [f"alter vlow dc={window.centre - window.span:.6f}",
+                  f"alter vhigh dc={window.centre + window.span:.6f}",
+                  f"dc vsweep 0 2 {step:g}",
+                  f"let ratio = 8*i(vsense0)/(i(vsense0)+{7 * IMEAN:g})",
+                  f"wrdata {folder / f'{name}_{index}.dat'} ratio v(cmp0) v(bias_ok)"]
+    return lines + [".endc"]
 
 
-def deck(title, header, netlist, windows, vdd, data, overrides=""):
-    text, stop = stimulus(windows, vdd)
-    return "\n".join([
-        f"* {title}", f".include {header}", overrides, f".include {netlist}",
-        f".param imean={IMEAN:g}", f".include {ANALOG}", text,
-        ".options method=gear", f".tran 0.1u {stop:.9e} 0 0.2u",
-        ".control", "save i(vsense0) v(cmp0)", "run",
-        f"let ratio = 8*i(vsense0)/(i(vsense0)+{7 * IMEAN:g})", f"wrdata {data} ratio v(cmp0)",
-        ".endc", ".end"])
+def deck(title, header, netlist, windows, vdd, folder, name, overrides="", step=STEP):
+    return "\n".join([f"* {title}", f".include {header}", overrides, f".include {netlist}",
+                      f".param imean={IMEAN:g}", f".include {ANALOG}",
+                      *sweeps(windows, vdd, folder, name, step), ".end"])
 
 
 def simulate(name, text, folder, temp):
@@ -80,20 +75,36 @@ def simulate(name, text, folder, temp):
     output = log.read_text() if log.exists() else ""
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
         raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+    check_log(output, log.name)
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-\d.]+)", output)}
     if temps != {temp}:
         raise MeasureError(f"{path.name} ran at {sorted(temps)} C, not {temp} C")
 
 
-def window_trips(path, windows, vdd):
-    data = read_wrdata(path, ["time", "ratio", "cmp0"])
-    trips = []
-    start = 0.0
-    for window in windows:
-        keep = (data["time"] >= start + SETTLE) & (data["time"] <= start + window.length)
-        trips.append(trip_ratio(data["time"][keep], data["ratio"][keep], data["cmp0"][keep], 0.5 * vdd))
-        start += window.length
-    return trips
+def window_trips(folder, name, windows, vdd):
+    return [sweep_trips(folder / f"{name}_{index}.dat", vdd) for index in range(len(windows))]
+
+
+def choose_code(centres):
+    """The code whose trip centre lies closest to 1; the lower code wins a tie."""
+    centres = np.asarray(centres, dtype=float)
+    if centres.shape != (len(CODES),) or not np.all(np.isfinite(centres)):
+        raise MeasureError(f"need {len(CODES)} trip centres")
+    return int(np.argmin(np.abs(centres - 1.0)))
+
+
+def figures(found, chosen, check):
+    """Printed figures: the chosen code's trip error at the corner, hysteresis, and the search's steps."""
+    centres = np.array([trips.centre for trips in found])
+    steps = -np.diff(centres) * 100.0
+    return [("code", chosen),
+            ("error_pct", (check.rising - 1.0) * 100.0),
+            ("error_pct", (check.falling - 1.0) * 100.0),
+            ("hysteresis_pct", (check.rising - check.falling) * 100.0),
+            ("step_min_pct", steps.min()),
+            ("step_max_pct", steps.max()),
+            ("range_low_pct", (centres.min() - 1.0) * 100.0),
+            ("range_high_pct", (centres.max() - 1.0) * 100.0)]
 
 
 def environment(name):
@@ -109,35 +120,27 @@ def main():
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
 
-        # search: every code, centres from a quick ramp of +-3.5 % about the expected trip
-        search = [Window(code, 1.0 + 0.0105 * (7 - code), 0.035, 300e-6) for code in CODES]
-        simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD,
-                                folder / "search.dat", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}"),
+        # search: every code, +-3.5 % about the trip that the nominal step gives, in steps of 0.012 %
+        search = [Window(code, 1.0 + 0.0105 * (NOMINAL - code), 0.035) for code in CODES]
+        simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD, folder,
+                                "search", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}", SEARCH_STEP),
                  folder, TRIM_TEMP)
-        found = window_trips(folder / "search.dat", search, TRIM_VDD)
-        centres = np.array([trips.centre for trips in found])
-        chosen = int(np.argmin(np.abs(centres - 1.0)))
+        found = window_trips(folder, "search", search, TRIM_VDD)
+        chosen = choose_code([trips.centre for trips in found])
 
-        # check: the chosen code at the corner, slow enough that the edges do not lag
-        check = [Window(chosen, centres[chosen], 0.025, 1000e-6)]
-        simulate("corner", deck("trip error at the corner", header, netlist, check, vdd,
-                                folder / "corner.dat"), folder, temp)
-        trips = window_trips(folder / "corner.dat", check, vdd)[0]
+        # check: the chosen code at the corner's own supply and temperature
+        check = [Window(chosen, found[chosen].centre, 0.025)]
+        simulate("corner", deck("trip error at the corner", header, netlist, check, vdd, folder, "corner"),
+                 folder, temp)
+        trips = window_trips(folder, "corner", check, vdd)[0]
     except (MeasureError, OSError, ValueError) as error:
         print(f"soalume.trim: {error}", file=sys.stderr)
         return 1
 
-    steps = -np.diff(centres) * 100.0
     for code, trip in zip(CODES, found):
         print(f"# code {code:2d}: rising {trip.rising:.5f}, falling {trip.falling:.5f}")
-    print(f"code = {chosen}")
-    print(f"error_pct = {(trips.rising - 1.0) * 100.0:.4f}")
-    print(f"error_pct = {(trips.falling - 1.0) * 100.0:.4f}")
-    print(f"hysteresis_pct = {(trips.rising - trips.falling) * 100.0:.4f}")
-    print(f"step_min_pct = {steps.min():.4f}")
-    print(f"step_max_pct = {steps.max():.4f}")
-    print(f"range_low_pct = {(centres.min() - 1.0) * 100.0:.4f}")
-    print(f"range_high_pct = {(centres.max() - 1.0) * 100.0:.4f}")
+    for name, value in figures(found, chosen, trips):
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
     return 0
 
 

@@ -67,7 +67,8 @@ def test_garbled_text_in_memory():
         netlist.convert("module soalume_sequencer ( clk ; endmodule", netlist.read_kit_pins(str(ROOT / KIT)))
 
 
-@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="the kit is not installed")
 def test_kit_pin_order_read_from_kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's pin order cannot be checked")
     pins = netlist.read_kit_pins(os.path.join(os.environ["PDK_ROOT"], netlist.KIT_SPICE))
     assert pins["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]

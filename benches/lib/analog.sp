@@ -5,6 +5,7 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 xpd pd pin_drive level=0
+* EN low parks the timer, as the sequencer does once BGOOD is set
 xenable enable pin_drive level=0
 xreference vdd iref iref_source iref=1u
 xdiodes in0 in1 in2 in3 in4 in5 in6 in7 0 diodes
