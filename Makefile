@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model model-sweeps sequencer layout core-png test pytest signoff demo clean
+.PHONY: all setup model model-sweeps sequencer layout core-png crossings test pytest signoff demo clean
 
 all: sequencer model layout
 
@@ -54,6 +54,19 @@ demo: all
 model-sweeps: all
 	signoff sim signoff/soalume.toml model --corner tt
 	$(PYTHON) -m soalume.sweeps build/signoff/soalume.sim.model/spec/model/tt/command.log doc/model_sweeps.md
+
+# once before the corners count as closed; the results are in doc/crossings.md
+CROSSINGS := ss_m40_1v62,ss_m40_1v98,ss_105_1v62,ss_105_1v98,ff_m40_1v62,ff_m40_1v98,ff_105_1v62,ff_105_1v98,ff_105_1v98_rchigh,ss_m40_1v62_rclow
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in core_cmp core_trip timer sequencer frontend_dc bias; do \
+	  signoff sim benches/crossings.toml $$bench --corner tt,$(CROSSINGS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log || exit 1; done
+	signoff sim benches/crossings.toml stability --corner tt,$(CROSSINGS) --at iph=1n,10n,100n,1u,7.5u \
+	  --out build/crossings/stability > build/crossings/stability.log
+	signoff sim signoff/soalume.toml mismatch --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch \
+	  > build/crossings/mismatch.log
 
 clean:
 	rm -rf build

@@ -107,6 +107,17 @@ def figures(found, chosen, check):
             ("range_high_pct", (centres.max() - 1.0) * 100.0)]
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A number as SPICE writes it (100n, 5u, 1e-6); anything else fails."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?\s*", text.lower())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -115,21 +126,32 @@ def environment(name):
 
 
 def main():
+    # The light level and a fixed code are bench parameters for the record of the trip error over the
+    # light range (--at imean=100n --at code=7); the rows run at 1 uA with the code that the search picks.
+    global IMEAN
     try:
+        IMEAN = spice_number(os.environ.get("SIGNOFF_IMEAN", "1u"))
+        fixed = os.environ.get("SIGNOFF_CODE")
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
 
-        # search: every code, +-3.5 % about the trip that the nominal step gives, in steps of 0.012 %
-        search = [Window(code, 1.0 + 0.0105 * (NOMINAL - code), 0.035) for code in CODES]
-        simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD, folder,
-                                "search", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}", SEARCH_STEP),
-                 folder, TRIM_TEMP)
-        found = window_trips(folder, "search", search, TRIM_VDD)
-        chosen = choose_code([trips.centre for trips in found])
+        if fixed:
+            chosen = int(spice_number(fixed))
+            if chosen not in CODES:
+                raise MeasureError(f"code {chosen} is outside 0 to 15")
+            check = [Window(chosen, 1.0 + 0.0105 * (NOMINAL - chosen), 0.05)]
+        else:
+            # search: every code, +-3.5 % about the trip that the nominal step gives, in steps of 0.012 %
+            search = [Window(code, 1.0 + 0.0105 * (NOMINAL - code), 0.035) for code in CODES]
+            simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD, folder,
+                                    "search", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}", SEARCH_STEP),
+                     folder, TRIM_TEMP)
+            found = window_trips(folder, "search", search, TRIM_VDD)
+            chosen = choose_code([trips.centre for trips in found])
+            check = [Window(chosen, found[chosen].centre, 0.025)]
 
         # check: the chosen code at the corner's own supply and temperature
-        check = [Window(chosen, found[chosen].centre, 0.025)]
         simulate("corner", deck("trip error at the corner", header, netlist, check, vdd, folder, "corner"),
                  folder, temp)
         trips = window_trips(folder, "corner", check, vdd)[0]
@@ -137,6 +159,12 @@ def main():
         print(f"soalume.trim: {error}", file=sys.stderr)
         return 1
 
+    if fixed:
+        print(f"code = {chosen}")
+        print(f"error_pct = {(trips.rising - 1.0) * 100.0:.4f}")
+        print(f"error_pct = {(trips.falling - 1.0) * 100.0:.4f}")
+        print(f"hysteresis_pct = {(trips.rising - trips.falling) * 100.0:.4f}")
+        return 0
     for code, trip in zip(CODES, found):
         print(f"# code {code:2d}: rising {trip.rising:.5f}, falling {trip.falling:.5f}")
     for name, value in figures(found, chosen, trips):

@@ -242,3 +242,15 @@ def test_bench_delay_fails_when_an_edge_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert bench.main(["delay"]) == 1
+
+
+@pytest.mark.parametrize("text, value", [("100n", 1e-7), ("5u", 5e-6), ("1e-6", 1e-6), ("7", 7.0),
+                                         ("2.5meg", 2.5e6), ("-3m", -3e-3)])
+def test_spice_number_reads_suffixes(text, value):
+    assert trim.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "100x", "1..0", "5 u"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(MeasureError):
+        trim.spice_number(text)

@@ -1,0 +1,44 @@
+# Crossings of the operating range
+
+The signed-off corners are tt, ss_cold (slow, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (fast,
+1.98 V, 105 C, low). Each block's shortest testbench was also run once, outside CI, at the crossings that the
+range allows: slow and fast transistors at -40 C and 105 C, each at 1.62 V and 1.98 V with the passives at their
+usual side, and the passives crossed against the transistors (fast with high resistors and capacitors at 105 C
+and 1.98 V, slow with low ones at -40 C and 1.62 V). The corners are in `benches/crossings.toml` and the runs
+are repeated with `make crossings`. Every figure below is from the schematic netlists of the commit that adds
+this page, run with `signoff sim benches/crossings.toml BENCH --corner ...`.
+
+| Crossing | Timer period, 1.03 uA / 7.5 uA (ns) | Core trip, up / down | Hysteresis (%) | Comparator threshold (V) | Pin voltage, 100 nA to 7.5 uA (V) | RGC phase margin, worst (deg) |
+|---|---|---|---|---|---|---|
+| tt | 91 / 27.3 | 1.0052 / 0.9986 | 0.66 | 0.949 | 0.334 to 0.378 | 74.9 |
+| ss_m40_1v62 | 112 / 40.9 | 1.0058 / 0.9991 | 0.67 | 0.844 | 0.428 to 0.466 | 74.3 |
+| ss_m40_1v98 | 105 / 31.5 | 1.0066 / 1.0000 | 0.65 | 1.044 | 0.431 to 0.466 | 72.0 |
+| ss_105_1v62 | 104 / 33.6 | 1.0044 / 0.9981 | 0.64 | 0.889 | 0.275 to 0.329 | 78.9 |
+| ss_105_1v98 | 119 / 31.3 | 1.0049 / 0.9981 | 0.68 | 1.059 | 0.277 to 0.329 | 77.6 |
+| ff_m40_1v62 | 69 / 26.2 | 1.0048 / 0.9983 | 0.65 | 0.810 | 0.380 to 0.418 | 72.0 |
+| ff_m40_1v98 | 71 / 22.4 | 1.0055 / 0.9988 | 0.68 | 1.010 | 0.382 to 0.419 | 70.0 |
+| ff_105_1v62 | 77 / 23.6 | 1.0043 / 0.9980 | 0.64 | 0.850 | 0.225 to 0.280 | 76.6 |
+| ff_105_1v98 | 92 / 24.1 | 1.0047 / 0.9978 | 0.69 | 0.989 | 0.227 to 0.281 | 75.3 |
+| ff_105_1v98_rchigh | 102 / 27.7 | 1.0047 / 0.9978 | 0.69 | 0.989 | 0.227 to 0.281 | 75.3 |
+| ss_m40_1v62_rclow | 103 / 33.8 | 1.0058 / 0.9991 | 0.67 | 0.844 | 0.428 to 0.466 | 74.3 |
+
+The sequencer's testbench (the synthesised netlist with a test clock) set BGOOD after the 34th clock and gave
+the right outputs and clears at every crossing. The passives move only the timer among these blocks, because
+it is the one with a kit resistor and capacitor (the RC delay); fast transistors with high passives give the
+longest period at 7.5 uA of the fast crossings, 27.7 ns, and no crossing comes near the 10 ns that the logic is
+closed at. The front end keeps its pin between 0.2 V and 0.5 V and copies 1 and 2 agree within 0.2 % from
+100 nA to 7.5 uA everywhere.
+
+## Mismatch at the extreme corners
+
+The 30-sample mismatch testbench was run once at ss_cold and once at ff_hot as well (`signoff sim
+signoff/soalume.toml mismatch --corner ss_cold,ff_hot --samples 30`, schematic, DC trip).
+
+| Corner | Trip ratio sigma | Limit | Hysteresis over the samples |
+|---|---|---|---|
+| ss_cold | 1.69 % | 2.5 % | 0.51 % to 0.62 % |
+| ff_hot | 1.14 % | 2.5 % | 0.32 % to 0.65 % |
+
+One ff_hot sample's hysteresis falls to 0.32 %, below the 0.5 % that the hysteresis row asks of the mismatch-free
+circuit. That row is judged without mismatch, so this is not a missed row, but the margin over the rms noise at
+node C (about 0.1 % of the mean, from the core noise testbench) is three times there, not four.
