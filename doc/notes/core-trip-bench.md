@@ -1,8 +1,10 @@
 # Trip testbench
 
 The first trip testbench swept channel 0 with a DC sweep up and then down. Both directions returned the same trip,
-so the hysteresis did not show. At each point ngspice fell back to gmin stepping and did not follow the branch that
-the previous point was on. The testbench now ramps channel 0 slowly in a transient, 1.2 ms each way over ±3 %.
+so the hysteresis did not show, because every point started from a fresh operating point rather than from the
+point before. We first blamed gmin stepping. The cause is the HSPICE compatibility mode that the kit needs, which
+the DC trip note explains with its fix. This block testbench still ramps channel 0 slowly in a transient, 1.2 ms
+each way over ±3 %, while the mismatch, trim and model testbenches use the fixed DC sweep.
 
 A ramp makes the hysteresis read a little wide, because the current moves on while node C slews through the
 comparator threshold. At 1 uA and tt the reading is 0.66 % with 1.2 ms ramps and 0.62 % with 4.8 ms ramps. The
