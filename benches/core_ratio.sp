@@ -38,10 +38,9 @@ vc4 c4 0 {vc}
 vc5 c5 0 {vc}
 vc6 c6 0 {vc}
 vc7 c7 0 {vc}
-vh h 0 {vc}
 vtmr tmr 0 {vc}
 
-xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 h h h h h h h h tmr vbnc trim0 trim1 trim2 trim3 pda soalume_core
+xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 href tmr vbnc trim0 trim1 trim2 trim3 pda soalume_core
 
 .csparam imean={imean}
 .op

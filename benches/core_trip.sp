@@ -51,15 +51,15 @@ xs6 vdd vbpc in6 c6 sum copies
 xs7 vdd vbpc in7 c7 sum copies
 
 *** core and comparators
-xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 h0 h1 h2 h3 h4 h5 h6 h7 tmr vbnc trim0 trim1 trim2 trim3 pda soalume_core
-xthreshold0 vdd 0 t0 mt0 vbnc soalume_threshold
-xthreshold1 vdd 0 t1 mt1 vbnc soalume_threshold
-xthreshold2 vdd 0 t2 mt2 vbnc soalume_threshold
-xthreshold3 vdd 0 t3 mt3 vbnc soalume_threshold
-xthreshold4 vdd 0 t4 mt4 vbnc soalume_threshold
-xthreshold5 vdd 0 t5 mt5 vbnc soalume_threshold
-xthreshold6 vdd 0 t6 mt6 vbnc soalume_threshold
-xthreshold7 vdd 0 t7 mt7 vbnc soalume_threshold
+xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 href tmr vbnc trim0 trim1 trim2 trim3 pda soalume_core
+xthreshold0 vdd 0 t0 mt0 vbnc href h0 soalume_threshold
+xthreshold1 vdd 0 t1 mt1 vbnc href h1 soalume_threshold
+xthreshold2 vdd 0 t2 mt2 vbnc href h2 soalume_threshold
+xthreshold3 vdd 0 t3 mt3 vbnc href h3 soalume_threshold
+xthreshold4 vdd 0 t4 mt4 vbnc href h4 soalume_threshold
+xthreshold5 vdd 0 t5 mt5 vbnc href h5 soalume_threshold
+xthreshold6 vdd 0 t6 mt6 vbnc href h6 soalume_threshold
+xthreshold7 vdd 0 t7 mt7 vbnc href h7 soalume_threshold
 * timer input stand-in
 vtmr tmr 0 0.9
 vcmp vdd vddc0 0

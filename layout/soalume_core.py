@@ -28,25 +28,22 @@ ARRAY = """
 """
 THRESHOLD = {code: f"MT{k}" for k, code in enumerate("ABCDEFGH")}
 
-# Strip rows above the array: HREF fingers on a poly bar, then small devices as (kind, W, L, drain, gate, source)
-HREF_FINGERS = [["HREF", "H0", "HREF", "H1", "HREF", "H2", "HREF", "H3"],
-                ["H4", "HREF", "H5", "HREF", "H6", "HREF", "H7", "HREF"]]
-STRIP_DEVICES = [
-    [("n", 4, 1, "TMR", "VBNC", "MTMR"),        # XCTMR, drawn as two halves
-     ("n", 4, 1, "TMR", "VBNC", "MTMR"),
-     ("n", 1, 0.5, "SUM", "PDA", "VSS"),        # XN3
-     ("n", 1, 0.5, "HREF", "PDA", "VSS")],      # XN4
-    [("n", 1, 0.5, "SUM", "TRIM0", "TD0"),      # XS0 to XS3
-     ("n", 1, 0.5, "SUM", "TRIM1", "TD1"),
-     ("n", 1, 0.5, "SUM", "TRIM2", "TD2"),
-     ("n", 1, 0.5, "SUM", "TRIM3", "TD3"),
-     ("n", 0.42, 0.15, "PDB", "PDA", "VSS")],   # XN1
-]
+# Strip row above the array: the HREF diode fingers XF132 to XF139 on a poly bar between two dummies,
+# then small devices as (kind, W, L, drain, gate, source)
+HREF_FINGERS = ["VSS"] + ["HREF"] * 8 + ["VSS"]
+STRIP_DEVICES = [("n", 4, 1, "TMR", "VBNC", "MTMR"),        # XCTMR, drawn as two halves
+                 ("n", 4, 1, "TMR", "VBNC", "MTMR"),
+                 ("n", 1, 0.5, "SUM", "PDA", "VSS"),        # XN3
+                 ("n", 1, 0.5, "HREF", "PDA", "VSS"),       # XN4
+                 ("n", 1, 0.5, "SUM", "TRIM0", "TD0"),      # XS0 to XS3
+                 ("n", 1, 0.5, "SUM", "TRIM1", "TD1"),
+                 ("n", 1, 0.5, "SUM", "TRIM2", "TD2"),
+                 ("n", 1, 0.5, "SUM", "TRIM3", "TD3"),
+                 ("n", 0.42, 0.15, "PDB", "PDA", "VSS")]    # XN1
 PMOS_FINGERS = ["HP", "HP", "HP", "HP", "HREF"]  # XP1 to XP5 on a bar at HP
 PMOS_DEVICES = [("p", 0.42, 0.15, "PDB", "PDA", "VDD"),   # XN2
                 ("p", 1, 0.5, "HP", "PDB", "VDD")]        # XN5
-PORTS = ["SUM"] + [f"MT{k}" for k in range(8)] + [f"H{k}" for k in range(8)] + \
-        ["TMR", "VBNC", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PDA"]
+PORTS = ["SUM"] + [f"MT{k}" for k in range(8)] + ["HREF", "TMR", "VBNC", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PDA"]
 
 # Kit rules used below (sky130 periphery rules), um
 EXT = 0.29            # diffusion beyond the gate, the schematic's ad = 1.16 at W = 4
@@ -210,10 +207,12 @@ class Row:
 
 
 def device_row(kind, bar, fingers, devices, x=0.0):
+    """Unit fingers on the bar, a finger with its drain on the rail being a dummy, then small devices."""
     unit = UNIT if kind == "n" else PUNIT
+    rail = "VSS" if kind == "n" else "VDD"
     sites = []
     for drain in fingers:
-        sites.append(Site(x, unit, drain, bar, "VSS" if kind == "n" else "VDD", None))
+        sites.append(Site(x, unit, drain, rail if drain == rail else bar, rail, None))
         x += PITCH_X
     for device_kind, w, l, drain, gate, source in devices:
         device = small(device_kind, w, l)
@@ -265,7 +264,7 @@ for r in range(-1, ROWS + 1):
         sites.append(Site(x, UNIT, drain, "SUM", source, (group, r, c)))
     array_rows.append(Row("n", "SUM", sites))
 
-strip_rows = [device_row("n", "HREF", HREF_FINGERS[k], STRIP_DEVICES[k]) for k in range(2)]
+strip_rows = [device_row("n", "HREF", HREF_FINGERS, STRIP_DEVICES)]
 pmos_row = device_row("p", "HP", PMOS_FINGERS, PMOS_DEVICES)
 
 
@@ -403,9 +402,7 @@ for net, rows in rows_of.items():
         rect(top, "met3", column_x[net] - COLUMN / 2, min(ys) - 0.3, column_x[net] + COLUMN / 2, upper)
 
 
-# Ports. Those in one strip row (H0 to H7, TMR, VBNC, TRIM0 to TRIM3) are pinned on their metal-2
-# track and get no column: H joins node C through the hysteresis switch, where every femtofarad
-# costs decision delay.
+# Ports. Those in the strip row alone (TMR, VBNC, TRIM0 to TRIM3) are pinned on their metal-2 track.
 
 for net in PORTS:
     if net in column_x:

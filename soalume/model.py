@@ -26,7 +26,7 @@ xbias vdd 0 iref pd pda pdb vbn vbp vbpc vbnc ifloor bias_ok soalume_bias
 vfloor ifloor 0 {{vdd/2}}
 """
 
-CORE = """xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 h0 h1 h2 h3 h4 h5 h6 h7 tmr vbnc
+CORE = """xcore vdd 0 sum mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 href tmr vbnc
 + trim0 trim1 trim2 trim3 pda soalume_core
 vtrim0 trim0 0 {{vdd}}
 vtrim1 trim1 0 {{vdd}}
@@ -36,7 +36,7 @@ vt0 t0 0 {{vdd/2}}
 vh0 h0 0 {{vdd/2}}
 vtmr tmr 0 {{vdd/2}}
 vothers others 0 {{vdd/2}}
-""" + "".join(f"xthreshold{k} vdd 0 t{k} mt{k} vbnc soalume_threshold\n" for k in range(8)) + "".join(
+""" + "".join(f"xthreshold{k} vdd 0 t{k} mt{k} vbnc href h{k} soalume_threshold\n" for k in range(8)) + "".join(
     f"rt{k} t{k} others 1\nrh{k} h{k} others 1\n" for k in range(1, 8))
 
 FRONT_END = """* front end: copy gains and mirror settling
@@ -66,14 +66,14 @@ set appendwrite
 """
 
 # Node C is loaded as in the channel: the threshold cascode sinks the core's mirror current and H is sunk
-# by the core's hysteresis copy, so the switch carries its real current while OUT is low and its leakage
+# by the channel's hysteresis copy, so the switch carries its real current while OUT is low and its leakage
 # while OUT is high. An ideal sink on C left the node undefined below the threshold, and the sweep jumped
 # branches at ss_cold. The offset is the falling trip over the threshold current that vt0 senses.
 COMPARE = """* comparator: offset of node C
 {bias}{core}
 isum 0 sum 8u
 xcompare vdd 0 c h0 out vbn vbp pda pdb soalume_compare
-cwire_h h0 0 20f
+cwire_h h0 0 2f
 cwire_c c 0 5f
 isource 0 c 1u
 .control

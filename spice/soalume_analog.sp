@@ -5,16 +5,16 @@
 + EN CLK BIAS_OK CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7
 xbias VDD VSS IREF PD PDA PDB VBN VBP VBPC VBNC starve BIAS_OK soalume_bias
 
-xchannel0 VDD VSS IN0 SUM MT0 H0 CMP0 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel1 VDD VSS IN1 SUM MT1 H1 CMP1 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel2 VDD VSS IN2 SUM MT2 H2 CMP2 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel3 VDD VSS IN3 SUM MT3 H3 CMP3 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel4 VDD VSS IN4 SUM MT4 H4 CMP4 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel5 VDD VSS IN5 SUM MT5 H5 CMP5 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel6 VDD VSS IN6 SUM MT6 H6 CMP6 VBP VBPC VBN VBNC PDA PDB soalume_channel
-xchannel7 VDD VSS IN7 SUM MT7 H7 CMP7 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel0 VDD VSS IN0 SUM MT0 HREF CMP0 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel1 VDD VSS IN1 SUM MT1 HREF CMP1 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel2 VDD VSS IN2 SUM MT2 HREF CMP2 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel3 VDD VSS IN3 SUM MT3 HREF CMP3 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel4 VDD VSS IN4 SUM MT4 HREF CMP4 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel5 VDD VSS IN5 SUM MT5 HREF CMP5 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel6 VDD VSS IN6 SUM MT6 HREF CMP6 VBP VBPC VBN VBNC PDA PDB soalume_channel
+xchannel7 VDD VSS IN7 SUM MT7 HREF CMP7 VBP VBPC VBN VBNC PDA PDB soalume_channel
 
-xcore VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 H0 H1 H2 H3 H4 H5 H6 H7 starve VBNC
+xcore VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 HREF starve VBNC
 + TRIM0 TRIM1 TRIM2 TRIM3 PDA soalume_core
 
 xtimer VDD VSS starve EN CLK soalume_timer
@@ -26,12 +26,13 @@ cwire_vbn VBN VSS 50f
 cwire_vbp VBP VSS 50f
 cwire_vbpc VBPC VSS 50f
 cwire_vbnc VBNC VSS 50f
+cwire_href HREF VSS 50f
 cwire_starve starve VSS 10f
 cwire_clk CLK VSS 15f
 cwire_pda PDA VSS 50f
 cwire_pdb PDB VSS 50f
 
-* mirror drains and hysteresis taps, from the core to each channel (about 200 um)
+* mirror drains from the core to each channel (about 200 um)
 cwire_mt0 MT0 VSS 20f
 cwire_mt1 MT1 VSS 20f
 cwire_mt2 MT2 VSS 20f
@@ -40,12 +41,4 @@ cwire_mt4 MT4 VSS 20f
 cwire_mt5 MT5 VSS 20f
 cwire_mt6 MT6 VSS 20f
 cwire_mt7 MT7 VSS 20f
-cwire_h0 H0 VSS 20f
-cwire_h1 H1 VSS 20f
-cwire_h2 H2 VSS 20f
-cwire_h3 H3 VSS 20f
-cwire_h4 H4 VSS 20f
-cwire_h5 H5 VSS 20f
-cwire_h6 H6 VSS 20f
-cwire_h7 H7 VSS 20f
 .ends soalume_analog

@@ -1,5 +1,5 @@
 * soalume_core: averaging diode with trim, threshold, timer and hysteresis mirrors
-.subckt soalume_core VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 H0 H1 H2 H3 H4 H5 H6 H7 TMR VBNC
+.subckt soalume_core VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 HREF TMR VBNC
 + TRIM0 TRIM1 TRIM2 TRIM3 PDA
 
 * Every matched device is one finger (nfet_01v8 W=4 L=8) and a unit is six fingers.
@@ -157,6 +157,8 @@ XP2 HP HP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps
 XP3 HP HP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.62 V
 XP4 HP HP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.62 V
 XP5 HREF HP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four, mean/24
+* The copies of HREF sit in the channels beside their switches. A long H wire switched onto node C
+* made the outputs chatter at 100 nA and ff_hot, so the long run is the static HREF gate line.
 XF132 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
 XF133 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
 XF134 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
@@ -165,16 +167,6 @@ XF136 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 
 XF137 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
 XF138 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
 XF139 HREF HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers, mean/192 each
-
-* hysteresis copies
-XF140 H0 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF141 H1 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF142 H2 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF143 H3 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF144 H4 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF145 H5 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF146 H6 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
-XF147 H7 HREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, mean/192
 
 * power-down
 XN1 PDB PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size inverter

@@ -43,3 +43,68 @@ latch could not overcome the latch keeper (nfet_01v8 W=0.42 L=2 with its gate at
 0.59 V and the sequencer's output at 1.38 V. The timer testbench had missed it because it drove EN from an ideal
 source. The pass gates are now W=1 and the keepers L=8. The same 2.6 us whole-circuit run at ss_cold then ran the
 ring at about 114 ns a period.
+
+## Rail detectors read good with both devices off
+
+On a supply ramp with PD low the wake latch set at about 1.07 V at tt, with VBNC at 10 mV. The VBNC race had
+both its devices off, and its node drifted to the good side. Every race now has a default device that pulls
+towards not-ok whenever the supply is up, fed from a bias of its own (eight W=0.42 L=20 PMOS in series into an
+NMOS diode, about 30 nA a default). A copy must beat its reference plus the default, so an unpowered rail can
+never read good.
+
+## A default made from the supply cannot beat the brown-out sense
+
+The first brown-out detector took its pull-down default from that same bias. The bias is a PMOS stack with its
+gate on VSS, exactly like the sense device, so the two currents kept a fixed ratio of about 1 to 19 and the default
+never won. At 0.94 V the brown-out node sat at half the supply. Its pull-down is now a stack of NMOS with their
+gates on VDD, which win below the PMOS threshold because the NMOS threshold is lower.
+
+## Narrow long NMOS stacks stop the operating point at ss_cold
+
+Stacks of nfet_01v8 W=0.42 L=20 gave a singular matrix and a NaN operating point at ss_cold whenever a device
+had its source above VSS. Single devices of that size and stacks at W=0.5 solve normally. Every long NMOS in
+the bias is now W=0.5.
+
+## Brown-out clear was slow at ss_cold
+
+In a dip at ss_cold the brown-out node fell at about 1.25 V, but the latch cleared only at 1.05 V. The inverter
+after the node had a regular PMOS, which at -40 °C and 1.2 V has less than 0.3 V of overdrive. That PMOS is now
+pfet_01v8_lvt (W=0.42 L=2), and its NMOS is long (L=8) so that the inverter trips high. With a shorter NMOS the
+detector read good for about 0.1 us at 1.0 V on a ramp at tt, before IREF had settled.
+
+## IREF switch starved the reference near 1 V
+
+On a ramp at ff_hot the brown-out detector released at about 1.05 V, well below its threshold from a DC sweep.
+VBN was low because the NMOS switch in the IREF path has only VDD minus the pin voltage on its gate, about 0.5 V
+at that supply, so IREF collapsed and took the detector's reference with it. A PMOS on PDA now parallels the
+switch, so IREF keeps flowing down to 1 V.
+
+## BIAS_OK followed the supply up below 1 V
+
+In the first whole-circuit ramp BIAS_OK stood above half the supply from 0.3 V up to 0.9 V at tt and 1.07 V at
+ss_cold, and the timer enable toggled. BIAS_OK was an inverter on PDA, whose load is every clamp gate of the
+channels and the core (about 0.5 pF). Below the regular PMOS threshold PDA could not follow the supply, so it
+read low and BIAS_OK high. BIAS_OK is now buffered from the latch node itself, which carries only two gates.
+
+## An lvt pull-up on PDA stalled the ramp
+
+We also tried an lvt PMOS (W=1 L=1) beside the PDA driver, so that the clamps would follow the supply from
+about 0.6 V. In the bias testbench it worked, but the whole-circuit ramp at tt then spent more than four
+minutes near 0.55 V, where every clamp of the macro turned on in subthreshold, and the run timed out. Without
+it the same ramp passed that region in seconds. The pull-up was removed, so below the regular PMOS threshold
+the clamps are not held, while BIAS_OK and the latch are.
+
+## Brown-out node stalls near its trip on a slow ramp
+
+On a 1 ms ramp at tt the wake latch set, cleared 0.12 us after the release and set again. On a slow ramp the
+brown-out node rises only to about 0.55 of the supply when its inverter trips, and the release of the channels
+pulled it back by 40 mV. The hysteresis path is too weak to lift the node clear of the trip. A Schmitt trigger
+in place of the inverter is the intended fix and has not been tried. The note Start-up on a supply ramp has the
+run.
+
+## Start-up ramp at ss_cold crawls near 1 V
+
+The 10 us start-up run at ss_cold timed out at 12 minutes twice with the reworked bias and the extracted core.
+It spends minutes between 0.97 V and 1.13 V, where CLK rose to the supply while `osc_en` was low. The same run
+with BIAS_OK taken from PDA passes that stretch in seconds, so the buffered BIAS_OK, which keeps the sequencer in
+reset there, exposes the timer's power-up state. It is not mended, see the note Start-up on a supply ramp.

@@ -51,21 +51,29 @@ the mirror outputs lie beside SUM.
 
 The other devices sit in a strip above the array, inside the same substrate ring:
 
-- two NMOS rows of HREF fingers on a poly bar at HREF, the diode and copy fingers alternating, followed by the two
-  halves of XCTMR (W=4 L=1 each, in parallel), the power-down switches XN3 and XN4, the trim switches XS0 to XS3
-  and the inverter's XN1;
+- one NMOS row with the eight HREF diode fingers XF132 to XF139 on a poly bar at HREF, a dummy finger at each end,
+  followed by the two halves of XCTMR (W=4 L=1 each, in parallel), the power-down switches XN3 and XN4, the trim
+  switches XS0 to XS3 and the inverter's XN1;
 - one PMOS row in its own n-well with an n-tap ring, holding XP1 to XP5 on a poly bar at HP under lvtn, and the
   plain pfet_01v8 devices XN2 and XN5.
 
-The second strip row needs 16 tracks, so its pitch grows to 7.76 um. The short-gate devices have longer diffusion
-than the schematic assumes (0.36 um against 0.29 um at L = 0.5), so that the gate strap fits between the source and
-drain straps. Their extracted junction areas are therefore a little larger.
+The two dummies give the end fingers of the HREF diode the same neighbours as the inner ones, as the dummy ring does
+for the array. The kit rules do not ask for them, and they cost no area because the row is still shorter than the
+array. The NMOS strip row needs 15 tracks, so its pitch grows to 7.34 um. The short-gate devices have longer
+diffusion than the schematic assumes (0.36 um against 0.29 um at L = 0.5), so that the gate strap fits between the
+source and drain straps. Their extracted junction areas are therefore a little larger.
+
+The eight hysteresis copies of HREF (XF140 to XF147, one finger each) used to share two strip rows with the diode
+fingers. They now sit in the channels, each beside its hysteresis switch, because the switched H wire from the core
+to a channel, estimated at 20 fF, made the outputs chatter at 100 nA and ff_hot. The long run from the core to the
+channels is now the static HREF gate line, which no switch joins to node C.
 
 ## Ports
 
-SUM, MT0 to MT7 and PDA leave on their metal-3 columns, with pins at the top edge. The ports that live in one strip
-row (H0 to H7, TMR, VBNC, TRIM0 to TRIM3) are pinned on their metal-2 track near its right end and have no column,
-which the level above must reach from metal 3. VDD and VSS are labelled on the metal-1 rings.
+SUM, MT0 to MT7, HREF and PDA leave on their metal-3 columns, with pins at the top edge. HREF has its column because
+it is in the NMOS strip row and, through XP5, in the PMOS row. The ports that live only in the NMOS strip row (TMR,
+VBNC, TRIM0 to TRIM3) are pinned on their metal-2 track near its right end and have no column, which the level above
+must reach from metal 3. VDD and VSS are labelled on the metal-1 rings.
 
 ## Results
 
@@ -76,12 +84,12 @@ caught by LVS.
 |---|---|
 | Magic DRC, full rules | no error |
 | KLayout DRC, kit deck (front and back end, off-grid) | no error |
-| LVS, netgen | 162 devices and 26 ports match |
-| Size | 151.4 um by 109.7 um, 16,607 um² |
-| Extraction, capacitance only | 227 devices (64 dummies), 555 capacitors, 50 nodes, 1,367 fF of wiring |
-| Wiring on SUM | 804 fF, against about 40 pF of gate |
-| Wiring on MT0 to MT7 | 37 fF to 47 fF |
-| Wiring on H0 to H7 | 0.9 fF each |
+| LVS, netgen | 154 devices and 19 ports match |
+| Size | 151.4 um by 102.8 um, 15,559 um² |
+| Extraction, capacitance only | 221 devices (66 dummies), 537 capacitors, 42 nodes, 1,347 fF of wiring |
+| Wiring on SUM | 807 fF, against about 40 pF of gate |
+| Wiring on MT0 to MT7 | 35 fF to 46 fF, of which 7 fF to 13 fF to SUM |
+| Wiring on HREF | 48 fF, of which 36 fF to VSS |
 
 The core_trip row (benches/core_ratio.sp, operating point, the eight channels at 1 uA mean and code 7) gives the
 same ratio on the extracted netlist as on the schematic, because the extraction is capacitance only:
@@ -108,7 +116,7 @@ middle columns took MT3 to 38 fF, but moved the delay by only 6 ns.
 
 We then simulated the same run with only some of the extracted capacitors kept (SUM's always, because signoff wants
 at least half of Magic's capacitance in a netlist that stands in for the extraction). These runs used the layout
-before the change to the H ports described below.
+before the change to the H ports described below, when the copies were still in the core.
 
 | Capacitors kept, ff_hot | decision_rise_us | decision_fall_us |
 |---|---|---|
@@ -121,12 +129,16 @@ before the change to the H ports described below.
 
 The H nets carried only 3 fF to 5 fF each, yet they made most of the difference. While OUT is low the hysteresis
 switch joins H[k] to node C, so H costs as much delay as node C itself, about 4 ns per femtofarad here. The H ports
-are now pinned on their metal-2 tracks without metal-3 columns, which leaves 0.9 fF on each.
+were then pinned on their metal-2 tracks without metal-3 columns, which left 0.9 fF on each.
 
-With the final layout the same copy gives these decision delays (delay bench, decision_us, the rise in
-brackets). The whole-circuit rows were not run on it otherwise.
+With that layout the same copy gave these decision delays (delay bench, decision_us, the rise in brackets). The
+whole-circuit rows were not run on it otherwise.
 
 | Core netlist | tt | ff_hot |
 |---|---|---|
 | schematic | 0.716 us (0.447 us) | 0.887 us (0.515 us) |
-| extracted, final layout | 0.722 us (0.456 us) | 0.889 us (0.524 us) |
+| extracted, layout with H ports | 0.722 us (0.456 us) | 0.889 us (0.524 us) |
+
+The 0.9 fF inside the core was only a small part of each H net, because the wire on to its channel, estimated at
+20 fF, was still there. That wire is why the copies moved into the channels, as described under Strip. The delay
+bench has not been run on the extracted core since.

@@ -1,19 +1,37 @@
 # Wake-up run that stops at ss_cold and 5 uA
 
 With the step paced at about 1 ns while the timer runs, the wake-up testbench at ss_cold and 5 uA mean stops
-0.63 us after PD falls. ngspice reports a timestep too small (down to 2.5e-20 s) with trouble at node `pd`, and
-the run gives no figure, so the row `wakeup_false_edges_range` is open.
+shortly after PD falls. ngspice reports a timestep too small (down to 2.5e-20 s), and the run gives no figure, so
+the row `wakeup_false_edges_range` is open.
 
-The stop belongs to the circuit's behaviour at that moment, not to the pacer. The same deck with the pacer
-removed and a plain cap of 0.5 ns stops at the same time (1.628 us), while caps of 2 ns (no pacer) and 1 ns
-(no pacer) run through. The 2 ns runs of the first version therefore stepped over the event. The function
-testbench at the same corner and light, whose wake-up differs only in its light pattern, runs through with the
-pacer. Changing the pacer period to 10 ns, the largest step to a hundredth of the time unit, or the print step
-to 1 ns did not move the stop.
+With the first bias the stop came 0.63 us after PD fell, with trouble at node `pd`. The same deck with the pacer
+removed and a plain cap of 0.5 ns stopped at the same time, while caps of 2 ns and 1 ns (no pacer) ran through,
+so the 2 ns runs of the first version stepped over the event. Changing the pacer period to 10 ns, the largest
+step to a hundredth of the time unit, or the print step to 1 ns did not move the stop. These runs used copies of
+the deck outside the repository.
 
-In the last 10 ns before the stop, BIAS_OK, `osc_en` and the clock are steady at VDD, and the fastest moving
-node in the bias block is `okp`, the VBP branch detector, rising from 1.03 V to 1.26 V towards the threshold
-of its inverter, which switches the VBP start-up boost off. Our reading, not yet shown by a run, is that the
-boost and its detector form a fast loop through small capacitances that ngspice cannot follow at fine steps.
-The detectors and boosts are to be reworked for the start-up repairs of the design review (R12, R19), and this
-case will be run again then. These runs used copies of the deck outside the repository.
+## Cause
+
+With the reworked bias (brown-out detector, agreement filter, latch cleared only by PD, IREF or the brown-out)
+the run still stops, now at 1.812 us, 20 ns after BIAS_OK rises, with trouble at node `in0`. A copy of the deck
+that also saved the pins and the first channel shows what happens at the release:
+
+| Node | Clamped, 1.79 us | At the stop, 1.812 us |
+|---|---|---|
+| IN0 (6 uA) | −0.057 V | −0.100 V and falling |
+| IN1 (4 uA) | −0.038 V | −0.067 V |
+| GATE of channel 0 | 0.003 V | 0.31 V, rising at about 17 V/us |
+| D1 of channel 0 (cascode source) | 0 V | −0.26 V |
+| VBNC | 1.38 V | 1.54 V after a kick to 1.66 V |
+
+The stop belongs to the release of the channels, not to the bias detectors or the boosts. When PDA falls, the
+pin clamp lets go while the regulation amplifier still has to charge the common-gate gate from VSS. Until that
+gate reaches about 0.45 V the common-gate device carries almost none of the photocurrent, so 6 uA pulls the pin
+below VSS at about 3 V/us, and the falling clamp gates kick D1 and the pins further down through their overlap
+capacitance. Our reading, which no run has shown at the level of single devices, is that the junctions on the
+pin and on D1 begin to conduct forward there and ngspice cannot follow them. At 1 uA the pin moves five times
+slower and the gate is ready first, so the 1 uA wake-up at ss_cold runs through (4.75 us, 34 clock edges, no
+false edge).
+
+The fix belongs to the input stage: hold the common-gate gate near its working level in power-down instead of at
+VSS, or release the pin clamp after the gate. Neither is in the bias block, and the row stays open.
