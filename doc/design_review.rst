@@ -144,3 +144,107 @@ estimated wire loads.
        pacer, and in every wake-up run that finished. Runs at 1 uA and 5 uA take 5 to 9 minutes, the 100 nA runs
        13 to 18 minutes (clean-clone CI runs of commits 7cace25 and d5fe9e2). The tt start-up run stops with a timestep too small
        after 26 to 29 minutes (open).
+   * - R12
+     - serious
+     - The wake latch set on a false "all rails ok" while the supply ramped: in ``soalume_bias`` alone at tt
+       with a 10 us ramp and PD low it set at 5.94 us (VDD 1.07 V) with VBNC at 10 mV, because both devices of
+       the VBNC race were off and read ok. At ss_cold the awake node floated below 0.97 V with the channels
+       unclamped and unbiased.
+     - Every rail race has a default pull of about 30 nA towards not-ok from a small bias of its own, so a
+       dead rail or a race with both devices off reads not-ok. The latch is held clear by a separate VDD
+       brown-out detector with hysteresis, powers up cleared, and sets only after every detector has agreed for
+       about 0.2 us. BIAS_OK is buffered from the latch node.
+     - ``startup`` (10 us ramp, PD low) at every corner, the ``dip`` row, and a 1 ms ramp once (start-up ramp
+       note). Result, @CIRESULT_R12@
+   * - R13
+     - serious
+     - The wake-up figure was BGOOD, not valid outputs: a waveform with BGOOD at 3 us and an output 5 % above
+       the mean rising only at 7.5 us gave ``wake_us`` of 2.0 and no false edge.
+     - ``wake_us`` runs to the later of BGOOD and the last output edge. From BGOOD on, an output may make one
+       edge within 5 ns of BGOOD, and any other edge while the light is constant is false, in the wake-up and
+       function measurements alike.
+     - Known-waveform tests in ``tests/test_measure.py`` (a late edge before and after BGOOD), then ``wakeup``
+       and ``function``. Result, @CIRESULT_R13@
+   * - R14
+     - serious
+     - The trip measurement paired the first rising and first falling edge without checking order or count, so
+       a one-sample chatter or an output that started high gave a false trip.
+     - The output must start low, rise exactly once before the ratio's maximum and fall exactly once after it,
+       or the measurement fails. The DC trip sweeps go through the same check.
+     - Tests with chatter, an output that starts high and both edges in both orders. Result: pytest passes in
+       the CI run, and mutations of the check made on a scratch copy were each caught by a failing test.
+   * - R15
+     - serious
+     - The measurements inside the trim and model benches had no tests, and three mutations (delay from the
+       falling edge only, the trim step as slope over average, the smallest centre as the chosen code) left
+       every test passing.
+     - Known-answer tests for the window trips, the core's average and step fit, the front end's gains and
+       time constant, the comparator offset, the code choice and the delay with the rising delay the larger.
+     - ``tests/test_trim_model.py`` and ``tests/test_measure.py``. Result: the three mutations, applied one at a
+       time to a scratch copy, each made 1 to 5 tests fail; pytest passes on the project.
+   * - R17
+     - serious
+     - Node C ran from the core's threshold cascode to the channel's comparator with no wire load, and each
+       10 fF there adds about 0.07 us to the falling decision.
+     - The threshold cascode and follower leave the core for a channel leaf, ``soalume_threshold``, beside the
+       comparator. The long wire is the mirror drain MT[k] (20 fF estimated), node C carries 5 fF. The first
+       version also estimated 20 fF on each hysteresis tap H[k] from the core, and the outputs then chattered
+       at 100 nA and ff_hot (8 wrong bits; 0 with the H loads removed), because the switch joins H to node C.
+       The hysteresis copy moved into the channel leaf as well, and the long run is now the static HREF line.
+     - ``delay`` at every corner, on the analog section with the sequencer's output gates. Result, schematic
+       (``signoff sim`` of the working tree before commit 0b26fa7): 0.67 us at ss_cold, 0.74 us at tt and
+       0.89 us at ff_hot. @CIRESULT_R17@
+   * - R18
+     - serious
+     - A core array with taps only in its ring breaks Magic's LU.2 rule (every n-diffusion within 15 um of a
+       contacted substrate tap) for most inner sites.
+     - A contacted tap stripe in every row gap, every row the same; the layout script stops if any device is
+       more than 15 um from a tap or any group's centroid is more than 0.5 um from the array centre.
+     - ``signoff run signoff/soalume_core.toml``. Result, extracted: no DRC error in Magic's full rules or the
+       kit's KLayout deck, LVS match (154 devices), the worst device about 3 um from a tap. @CIRESULT_R18@
+   * - R19
+     - serious
+     - Clearing bias_ok from the rail detectors on a supply dip brings back the release oscillation: releasing
+       the channels kicks VBPC, the detectors clear the latch, the channels re-clamp, over and over.
+     - Only PD, a missing IREF or the brown-out detector clears the latch, and the clear wins over the set. The
+       boosts stay armed after the latch sets. The IREF check no longer watches VBP, which the release kicks.
+     - The ``dip`` row of the project's own (VDD from the corner's supply to 1.0 V and back, PD low, light on,
+       the code changing during the dip). Result, @CIRESULT_R19@
+   * - R20
+     - moderate
+     - Two planted faults of the plan would not have been caught: a slip in the core's schematic is invisible
+       once the core is simulated from its extraction, and a clamp on the wrong phase acts while running.
+     - Circuit faults go in cells that stay schematic and are caught by a met row with a short bench, each
+       shown once before its entry was written.
+     - The faults check. Shown first in copies of the project: the input mirror drawn at twice its length
+       (``input_mirror_length.patch``) gave a decision delay of 1.33 us at ff_hot and 1.07 us at tt, and moved
+       the model's ``tau_us`` at tt from 0.170 to 0.433; the clamp of the regulation amplifier with its gate on
+       the wrong net (``rgc_clamp_gate.patch``) gave a phase margin of 10.9 degrees at ss_cold and 1 uA; one
+       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. @CIRESULT_R20@
+   * - R21
+     - minor
+     - The stability bench printed 180 degrees whenever the loop gain at 1 Hz was below 0 dB, the model's
+       comparator offset was measured with 1 GOhm on H, and the supply current was averaged whether BGOOD was
+       up or not.
+     - The stability post takes the worst margin over every unity-gain crossing and reports 180 degrees only
+       when the peak gain over frequency is below 0 dB. The offset deck loads H with the channel's hysteresis
+       copy and sinks node C through the threshold cascode. The supply current is averaged from 1 us after
+       BGOOD, and the bench fails without BGOOD.
+     - ``stability``, ``model`` and ``supply``. Result, @CIRESULT_R21@
+   * - R22
+     - minor
+     - Records that did not match their runs: the mismatch and CI-time rows of this table carried the
+       phase-margin result, a result cited separate runs without naming them, and a test skipped silently when
+       ``PDK_ROOT`` was unset. The R8 fix asked for every channel at 20 % from the mean, which no 7-of-8 code
+       allows.
+     - The rows were corrected (R8 now gives the 0.2 and 11.4 % codes), every result names its run, and the
+       kit test fails when ``PDK_ROOT`` is unset.
+     - This table and ``tests/test_netlist.py``. Result: the kit test was seen to fail with ``PDK_ROOT`` unset.
+   * - R23
+     - minor
+     - VBNC is a replica biased for 1 uA, so the trip moves at 100 nA and 5 uA in a way that one trim code
+       cannot follow, and no row judged it.
+     - The trip error over the light range is recorded in the README and datasheet.
+     - ``trim`` with ``--at imean=100n,5u --at code=7`` at every corner (``signoff sim`` on commit 0b26fa7,
+       core from its extraction). Result: at 100 nA the error is +0.91 % to +1.85 % (worst at ss_cold, outside
+       1.5 %), at 5 uA -0.32 % to +0.48 %.

@@ -6,7 +6,6 @@ folder named by SIGNOFF_DIR.
 """
 
 import os
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -139,30 +138,11 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
     return figures
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m soalume.dip", file=sys.stderr)
-        return 2
+def figures_of_run(folder, nominal):
+    """Figures of a dip testbench run from the dip.dat that the deck wrote in folder."""
     names = (["time"] + [f"i{k}" for k in CHANNELS] + [f"out{k}" for k in CHANNELS]
              + ["bgood", "pd", "supply"])
-    try:
-        nominal = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("soalume.dip: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
-    try:
-        data = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dip.dat"), names)
-        figures = dip_errors(data["time"], data["supply"], nominal,
-                             np.array([data[f"i{k}"] for k in CHANNELS]),
-                             np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"])
-    except MeasureError as error:
-        print(f"soalume.dip: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    data = read_wrdata(os.path.join(folder, "dip.dat"), names)
+    return dip_errors(data["time"], data["supply"], nominal,
+                      np.array([data[f"i{k}"] for k in CHANNELS]),
+                      np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"])

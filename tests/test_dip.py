@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from soalume import dip
+from soalume import bench, dip
 from soalume.dip import dip_errors, find_dip
 from soalume.measure import MeasureError
 
@@ -146,14 +146,14 @@ def test_main_reads_a_good_file(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "dip.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert dip.main([]) == 0
+    assert bench.main(["dip"]) == 0
     assert "errors = 0" in capsys.readouterr().out
 
 
 def test_main_fails_without_a_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert dip.main([]) == 1
+    assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
@@ -163,7 +163,7 @@ def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "dip.dat").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert dip.main([]) == 1
+    assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_on_a_missing_column(tmp_path, monkeypatch):
@@ -172,11 +172,11 @@ def test_main_fails_on_a_missing_column(tmp_path, monkeypatch):
     np.savetxt(tmp_path / "dip.dat", table[:, :-2])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert dip.main([]) == 1
+    assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_without_the_supply_setting(tmp_path, monkeypatch):
     write_run(tmp_path / "dip.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert dip.main([]) == 1
+    assert bench.main(["dip"]) == 1

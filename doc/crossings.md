@@ -29,6 +29,31 @@ longest period at 7.5 uA of the fast crossings, 27.7 ns, and no crossing comes n
 closed at. The front end keeps its pin between 0.2 V and 0.5 V and copies 1 and 2 agree within 0.2 % from
 100 nA to 7.5 uA everywhere.
 
+## Bias block
+
+The bias testbench (`benches/bias.sp`) wakes the block from PD, runs a 10 us supply ramp with PD low, a dip to
+1.0 V and a slow triangle for the brown-out trips.
+
+| Crossing | PD to BIAS_OK (us) | Supply current (uA) | Brown-out trip, rising / falling (V) | BIAS_OK on the ramp at VDD (V) | BIAS_OK cleared in the dip at VDD (V) |
+|---|---|---|---|---|---|
+| tt | 0.88 | 5.34 | 1.41 / 1.26 | 1.44 | 1.06 |
+| ss_m40_1v62 | 1.04 | 5.03 | 1.51 / 1.37 | 1.55 | 1.18 |
+| ss_m40_1v98 | 0.95 | 5.65 | 1.53 / 1.36 | 1.57 | 1.10 |
+| ss_105_1v62 | 1.04 | 4.94 | 1.27 / 1.13 | 1.31 | 1.00 |
+| ss_105_1v98 | 0.96 | 5.31 | 1.29 / 1.12 | 1.32 | 1.00 |
+| ff_m40_1v62 | 0.84 | 5.31 | 1.51 / 1.39 | 1.54 | 1.25 |
+| ff_m40_1v98 | 0.78 | 6.03 | 1.52 / 1.37 | 1.55 | 1.20 |
+| ff_105_1v62 | 0.85 | 5.17 | 1.27 / 1.14 | 1.30 | 1.00 |
+| ff_105_1v98 | 0.78 | 5.61 | 1.29 / 1.13 | 1.31 | 1.00 |
+| ff_105_1v98_rchigh | 0.82 | 5.61 | 1.29 / 1.13 | 1.31 | 1.00 |
+| ss_m40_1v62_rclow | 1.00 | 5.03 | 1.51 / 1.37 | 1.55 | 1.18 |
+
+Every crossing wakes, holds BIAS_OK low on the ramp until the brown-out detector passes, and clears it in the dip.
+Two margins are thin. At 105 C BIAS_OK clears only once the supply has reached the bottom of the dip, 1.0 V,
+although the falling brown-out trip from the slow triangle is 1.12 V to 1.14 V there. The cause was not run
+down. At -40 C the rising trip is 1.51 V to 1.57 V, 0.05 V to 0.11 V below the
+lowest supply of 1.62 V.
+
 ## Mismatch at the extreme corners
 
 The 30-sample mismatch testbench was run once at ss_cold and once at ff_hot as well (`signoff sim
