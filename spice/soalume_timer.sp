@@ -63,7 +63,13 @@ XLT_P EN n1 enl VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 XLI_N enlb enl VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
 XLI_P enlb enl VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
 XLK_N enl enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to an and2_0 at ss_cold
-XLK_P enl enlb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to an and2_0 at ss_cold
+XLK_P enl enlb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, beats the default
+* Default towards parked. On a supply ramp the latch otherwise comes up
+* enabled below the PMOS threshold, and the ring crawls with no floor current. The stack
+* loses to the keeper and to an and2_0 at full supply, and wins below 1 V,
+* where the NMOS threshold is the lower one.
+XDF1 enl VDD df1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak default, W=0.5 solves at ss_cold
+XDF2 df1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak default, W=0.5 solves at ss_cold
 XE2_N en2 enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the parking switches
 XE2_P en2 enlb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the parking switches
 
@@ -71,5 +77,10 @@ XE2_P en2 enlb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 
 XB1_N b1 n1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough to keep n1 light
 XB1_P b1 n1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough to keep n1 light
 XB2_N CLK b1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight clock pins and wire
-XB2_P CLK b1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight clock pins, long for leakage
+XB2_P CLK b1 clks VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ eight clock pins, long for leakage
+* The last stage is a NOR with enlb. Below the PMOS threshold the parked
+* ring leaves n1 near half the supply, and a plain buffer passes it to CLK.
+* The switch sits outside the ring, so the period does not move.
+XB2_S clks enlb VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ with XB2_P, the old rise time
+XB2_K CLK enlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds CLK low while parked
 .ends soalume_timer

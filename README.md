@@ -86,13 +86,14 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, plus the channel, analog and top levels |
-| `benches/` | ngspice testbench decks, and `benches/lib/` with the photodiode, reference, loads, drivers and the time-step pacer |
+| `benches/` | ngspice testbench decks, `benches/lib/` with the photodiode, reference, loads, drivers and the time-step pacer, and `benches/crossings.toml` for the range crossings |
+| `layout/` | the klayout.db script that draws the averaging core, and the script that plots it |
 | `rtl/` | the wake-up sequencer, its testbenches and the synthesis script |
 | `soalume/` | measurement code, the trim search, the model comparison and the netlister for the sequencer |
 | `model/` | the Verilog-A model |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the sign-off configurations (`soalume.toml` for the macro, `soalume_core.toml` for the drawn core), the locked limits and the list of open items |
+| `tests/` | pytest tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, the crossings page and design notes |
 
 ## Continuous integration
 

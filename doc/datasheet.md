@@ -29,12 +29,18 @@ The sequencer gates the comparator outputs with `ready`, so OUT stays low until 
 
 ## Wake-up
 
-When PD falls, the bias block reconnects IREF and charges its rails. Once every rail carries at least half its
-current, a latch sets BIAS_OK and releases the clamps of the channels, the core and the comparators. BIAS_OK also
-enables the timer, a current-starved ring whose current is a copy of the mean photocurrent plus a floor of about
-25 nA, and the sequencer counts two synchroniser clocks and 32 more before it raises BGOOD and stops the timer.
-Because the timer runs on the photocurrent, the count lasts longer at low light, where the channels settle more
-slowly. PD high, or IREF lost, clears BGOOD and OUT at once.
+When PD falls, the bias block reconnects IREF and charges its rails. A latch then sets BIAS_OK once a separate
+VDD brown-out detector, the IREF check and the detectors of the three bias rails have all agreed for about
+0.2 us. Each rail detector needs real current in its rail to read good, so a dead rail or a supply that is still
+too low reads not-ok. BIAS_OK releases the clamps of the channels, the core and the comparators and enables the
+timer, a current-starved ring whose current is a copy of the mean photocurrent plus a floor of about 25 nA. The
+sequencer counts two synchroniser clocks and 32 more before it raises BGOOD and stops the timer. Because the timer
+runs on the photocurrent, the count lasts longer at low light, where the channels settle more slowly (about
+4 us at 1 uA, 12 us to 19 us at 100 nA).
+
+PD high, a lost IREF or a supply below the brown-out trip (about 1.26 V falling and 1.41 V rising at tt) clears
+BIAS_OK, BGOOD and OUT at once, and the macro wakes again by itself once the supply is back. The rail detectors
+never clear the latch on their own, because the release of the channels kicks the cascode rails.
 
 In power-down the pins, SUM and every node C are at VSS, the mirror and cascode gates at VDD, the timer is parked
 with its clock low and IREF draws no current.
@@ -53,8 +59,9 @@ and 1.8 V and held over supply and temperature:
    centre lies nearest 1.000 and check that both edges lie within +-1.5 % of 1.
 4. Program the code on TRIM[3:0] and keep it there.
 
-Our own trim search (`soalume/trim.py`) follows the same steps on the transistor netlists: one transient visits
-all 16 codes, and a slower ramp then measures both edges at the corner's own supply and temperature.
+Our own trim search (`soalume/trim.py`) follows the same steps on the transistor netlists, with a DC sweep of
+channel 0 up and back down in place of the slow ramp: one sweep a code at 27 C and 1.8 V, then the chosen code
+again at the corner's own supply and temperature.
 
 ## Characteristics
 

@@ -14,18 +14,22 @@ EN goes through a latch that is open only while n0 is high, that is, while CLK i
 
 Because parking lets n1 finish its fall at full strength, the last high phase can end up to a quarter early when EN falls in the high phase. No new rising edge follows the fall of EN.
 
+## Power-up
+
+Below the threshold of the regular PMOS (about 1.05 V at ss_cold) the parking controls above cannot hold the ring, because each of them ends in a PMOS. Two additions keep the timer parked there. A default of two nfet_01v8 W=0.5 L=20 in series, with their gates on VDD, pulls the latch node towards parked. Below 1 V it beats the keeper's PMOS, whose threshold is higher, and at full supply it loses to that PMOS (now L=2 in place of L=8) and to the sequencer's and2_0. The last clock inverter is a NOR with enlb, so CLK is held low by an NMOS whatever the ring nodes do while parked. The NOR's series PMOS sits outside the ring and is sized so that the rise time of CLK stays as it was. The default draws about 1 uA while the timer runs. The note Timer power-up on a supply ramp has the runs.
+
 ## Results
 
 From `benches/timer.sp` (each ring starved by a sink that turns off as ISTARVE reaches VSS, 40 fF on CLK, EN high from 1 us to 16 us).
 
 | ISTARVE current | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 30 nA | 1448 ns | 1951 ns | 1089 ns |
-| 130 nA | 435 ns | 535 ns | 400 ns |
-| 1.03 uA | 86.7 ns | 107 ns | 87.8 ns |
-| 5 uA | 32.2 ns | 46.3 ns | 30.0 ns |
-| 7.5 uA | 26.7 ns | 39.0 ns | 23.4 ns |
-| Supply current running at 1.03 uA (ISTARVE included) | 8.1 uA | 6.6 uA | 9.2 uA |
-| Supply current with EN low | 0.10 nA | 0.095 nA | 0.48 nA |
+| 30 nA | 1529 ns | 2073 ns | 1141 ns |
+| 130 nA | 460 ns | 567 ns | 420 ns |
+| 1.03 uA | 90.6 ns | 112.2 ns | 92.0 ns |
+| 5 uA | 33.7 ns | 47.5 ns | 31.2 ns |
+| 7.5 uA | 27.3 ns | 40.9 ns | 24.1 ns |
+| Supply current running at 1.03 uA (ISTARVE included) | 8.9 uA | 7.4 uA | 9.9 uA |
+| Supply current with EN low | 0.11 nA | 0.095 nA | 0.48 nA |
 
 CLK stays within 20 uV of VSS while parked at every corner and current.

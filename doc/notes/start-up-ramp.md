@@ -20,7 +20,8 @@ simulated from its extraction, IREF from the bench mirror on the ramping supply,
 |---|---|---|---|---|---|
 | 10 us | tt | 8.05 us at 1.449 V | 11.30 us | 0 | 6.2 |
 | 10 us | ff_hot | 6.65 us at 1.316 V | 9.61 us | 0 | 5.4 |
-| 10 us | ss_cold | not reached | timed out after 12 minutes | no figure | 11.9 |
+| 10 us | ss_cold | not reached | timed out after 12 minutes (timer powering up enabled) | no figure | 11.9 |
+| 10 us | ss_cold, timer parked at power-up | | 13.57 us | 0 | 5.0 |
 | 1 ms | tt | 741.2 us at 1.334 V | 745.2 us at 1.341 V | 0 | 4.7 |
 
 On the 10 us ramp at tt BIAS_OK sat above half the supply while the supply was between 0.3 V and 0.55 V, at
@@ -56,8 +57,9 @@ the supply below about 1.07 V, which lets the sequencer out of reset and toggles
 buffered from the latch the sequencer stays in reset, `osc_en` never rises, and the timer keeps whatever its
 enable latch held at power-up. Our reading is that it comes up enabled, and that its ring, starved of a floor
 current that does not exist yet, crawls until the supply lets it park. We kept the buffered BIAS_OK, because a
-BIAS_OK that reads high below 1 V can start the count on a slow ramp. The timer should power up parked, which is
-a change to that block, and the startup row stays unmet at ss_cold until then.
+BIAS_OK that reads high below 1 V can start the count on a slow ramp. The timer now powers up parked and holds
+its clock low while parked (timer power-up note), and with that the ss_cold run finishes with no wrong bit
+(BGOOD at 13.57 us, 5.0 CPU minutes, and 87 time points between 6 us and 7 us).
 
 The pacer of the startup testbench follows `osc_en` only while it is a valid high above 1 V. Before that change
 the leakage levels of `osc_en` below 1 V kept the pacer half on through the ramp, and the first 6 us at ss_cold
