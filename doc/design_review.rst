@@ -6,7 +6,8 @@ ordinary operation, limits and mode changes, and the budgets. Each case below wa
 kit's numbers, and the plan was changed as shown before design began. A second reading of the plan added the
 cases S1 to S3. No requirement was eased. The last column names the run that covers each case and gives its
 result; a result marked *schematic* came from transistor-level simulation of the schematic netlists with
-estimated wire loads.
+estimated wire loads, and *core extracted* means that the averaging core was simulated from its drawn layout
+while every other block stayed schematic. A later reading of the first landing added the cases R12 to R23.
 
 .. list-table::
    :header-rows: 1
@@ -45,17 +46,17 @@ estimated wire loads.
        180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
        0.1 us.
      - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
-       (row ``wakeup_false_edges_range``). Result, schematic, step paced while the timer runs: 4.55 us at ss_cold, no false
-       edge at 1 uA at any corner, none at 100 nA mean at any corner (wake-up 11.8 us to 19.0 us), and none at 5 uA
-       mean at tt and ff_hot. At ss_cold and 5 uA the run stops with a timestep too small and the row stays open
-       (wake-up stop note).
+       (row ``wakeup_false_edges_range``). Result, clean-clone CI run of commit 74a1483, core extracted: 4.74 us at ss_cold, no
+       false edge at 1 uA at any corner, none at 100 nA mean at any corner (wake-up 11.9 us to 19.1 us), and none
+       at 5 uA mean at ff_hot. At tt and ss_cold and 5 uA the run stops with a timestep too small at the
+       channels' release and the row stays open (wake-up stop note).
    * - R4
      - serious
      - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
        net current into node C is zero and grows only at the mirror's pace, which gave 0.68 us at tt and up to
        0.92 us at ff_hot before extraction.
      - One combined response, with the mirror time constant near 0.27 us at tt and node C at 20 fF or less.
-     - ``delay`` at every corner. Result, schematic: 0.64 us to 0.85 us, worst at ff_hot.
+     - ``delay`` at every corner. Result, clean-clone CI run of commit 74a1483, core extracted: 0.67 us to 0.87 us, worst at ff_hot.
    * - R5
      - serious where IREF comes from VDD
      - IREF was sunk to VSS in power-down, so a reference fed from VDD kept flowing (0.8 uA to 1.2 uA), and the
@@ -86,38 +87,40 @@ estimated wire loads.
      - Codes with 1, 4 and 7 of 8 channels lit. Every channel 20 % from the resulting mean is possible for
        1 and 4 lit channels only. With 7 lit, the dark channel would need a negative current, so the bench
        gives it 0.2 of the mean and the lit channels sit 11.4 % above the mean.
-     - ``function`` and ``pattern``. Result, schematic, step paced while the timer runs: no wrong bit at 100 nA, 1 uA and 5 uA mean at any corner;
-       the 100 nA runs take 13 to 18 minutes each.
+     - ``function`` and ``pattern``. Result, clean-clone CI run of commit 74a1483, core extracted: no wrong bit at 1 uA and 100 nA at any
+       corner and at 5 uA at tt and ff_hot; the ss_cold run at 5 uA stops at the channels' release (open). Below
+       1 uA the bench wakes at 1 uA and dims to the test level, so no run takes more than 5 minutes.
    * - R9
      - minor
      - The headroom line used the amplifier's gate voltage at 100 nA. At its own 0.5 uA the pin is near
        0.47 V at ss_cold, which leaves 0.14 V for the common-gate device at 7.5 uA.
      - Common-gate W/L of 10 or more. Above about 6 uA at ss_cold the device may leave saturation, which
        costs input impedance but not accuracy.
-     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. Result, schematic: at 7.5 uA the stage is a plain common-gate input at every corner; no wrong bit at 5 uA mean at ss_cold.
+     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. Result, clean-clone CI run of commit 74a1483: at 7.5 uA the stage is a plain common-gate input at every corner (peak loop gain below 0 dB). The ``pattern`` run at 5 uA and ss_cold stops at the channels' release (open); in the earlier CI run of commit d5fe9e2 it gave no wrong bit.
    * - R10
      - minor
      - The mismatch budget used gm/I of 11 V^-1 where the kit gives 12 to 15 V^-1.
      - Budgeted at 13 V^-1, 1.6 % in total. The 1 % stretch needs about 550 um^2 a PMOS device, which breaks
        the decision delay.
-     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic: sigma
-       1.60 % over 30 samples at tt (signoff run of commit 5deeca7), so the 1 % stretch row is missed.
+     - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic with the
+       core extracted, DC trip sweeps, clean-clone CI run of commit 74a1483: sigma 1.41 % over 30 samples at tt, so the 1 % stretch row is
+       missed. Once each at ss_cold and ff_hot (crossings page): 1.69 % and 1.14 %.
    * - R11
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit d5fe9e2 took
-       2777 s on 8 cores and about 277 minutes of single-thread run time, with no planted fault yet, so the
-       30-minute aim is not met.
+     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit 74a1483 took 1203 s on 8 cores and about
+       136 minutes of single-thread run time, three planted faults included.
    * - S1
      - serious
      - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
        (about 0.4 us), so BGOOD could rise while bits near the mean still move, and no wake-up row ran there.
      - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
        channels only 5 % from the mean.
-     - ``wakeup`` (row ``wakeup_false_edges_range``). Result, schematic: the timer period is 23 ns to 39 ns at 7.5 uA over the corners. With the step paced while the
-       timer runs, no false edge at 5 uA mean at tt and ff_hot (wake-up 1.67 us to 1.79 us) or at 100 nA mean at
-       any corner (11.8 us to 19.0 us); the ss_cold run at 5 uA stops with a timestep too small and is open.
+     - ``wakeup`` (row ``wakeup_false_edges_range``). Result: the timer period at 7.5 uA is 22 ns to 41 ns over
+       the range crossings (crossings page, timer before its power-up change). In the clean-clone CI run of commit 74a1483, no false edge
+       at 5 uA mean at ff_hot (wake-up 1.81 us) or at 100 nA at any corner (11.9 us to 19.1 us); the tt and
+       ss_cold runs at 5 uA stop at the channels' release and the row is open.
    * - S2
      - minor
      - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass
@@ -125,13 +128,13 @@ estimated wire loads.
      - All 16 codes are swept on transistors inside the trim bench, with rows on both step ends and both
        range ends.
      - ``trim`` (rows ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``).
-       Result, schematic: range -7.7 % to +8.2 %, monotonic, steps 0.92 % to 1.22 %. The step rows are open, because a trim that adds diode width changes the ratio as one over the width, so the steps shrink towards code 15.
+       Result, clean-clone CI run of commit 74a1483, core extracted: range -7.7 % to +8.2 %, monotonic, steps 0.92 % to 1.22 %. The step rows are open after three attempts, because a trim that adds diode width changes the ratio as one over the width, so the steps shrink towards code 15 (trim step note).
    * - S3
      - serious
      - In power-down the mirror gate sits at VDD, and at wake-up its 2.7 pC could leave only through the
        photocurrent, 1.7 us at 1 uA, while the timer runs on its floor. That breaks the 5 us wake-up.
      - The mirror gate gets its own short discharge path at wake-up.
-     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.55 us at ss_cold.
+     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.74 us at ss_cold (clean-clone CI run of commit 74a1483).
    * - R16
      - serious
      - Whole-circuit runs were too slow for the rows that need them: at a 2 ns step cap an 18 us run took about
@@ -139,11 +142,14 @@ estimated wire loads.
        kit flip-flops miscount at longer steps, and it still lost counts (32 of 34 clocks at tt and 1 uA).
      - The step is paced at about 1 ns only while ``osc_en`` is high and grows to a fiftieth of the time unit
        once the timer is parked (``benches/lib/pacer.sp``). The cause of the miscount is in the flip-flop
-       time-step note. The wake-up bench prints the clock count with every run.
-     - ``clock_count`` at every corner and ``wakeup``. Result, schematic: 34 clocks at every corner with the
-       pacer, and in every wake-up run that finished. Runs at 1 uA and 5 uA take 5 to 9 minutes, the 100 nA runs
-       13 to 18 minutes (clean-clone CI runs of commits 7cace25 and d5fe9e2). The tt start-up run stops with a timestep too small
-       after 26 to 29 minutes (open).
+       time-step note. The wake-up bench prints the clock count with every run. Each figure takes the cheapest
+       faithful run: DC sweeps for the trip points, the analog section with the output gates for the decision
+       delay, a 1 uA wake-up before dimming for the 100 nA function runs, and KLU in the whole-circuit decks.
+     - ``clock_count`` at every corner and every bench's run time. Result, clean-clone CI run of commit
+       74a1483: 34 clocks in every wake-up run that finished, 136 one-thread minutes and 20 minutes of wall
+       time for the whole CI (277 and 46 in the run of commit d5fe9e2), and no run longer than 7.4 minutes. In
+       the clean-clone run of the commit before, 3e4f5f6, the ss_cold wake-up at 100 nA took 10.7 minutes (a
+       19 us wake-up paced at 1 ns), so its margin depends on the load. Per-bench minutes are in the README.
    * - R12
      - serious
      - The wake latch set on a false "all rails ok" while the supply ramped: in ``soalume_bias`` alone at tt
@@ -155,7 +161,7 @@ estimated wire loads.
        brown-out detector with hysteresis, powers up cleared, and sets only after every detector has agreed for
        about 0.2 us. BIAS_OK is buffered from the latch node.
      - ``startup`` (10 us ramp, PD low) at every corner, the ``dip`` row, and a 1 ms ramp once (start-up ramp
-       note). Result, @CIRESULT_R12@
+       note). Result, clean-clone CI run of commit 74a1483, core extracted: ``startup`` gives no wrong bit at tt, ss_cold and ff_hot (4.5 CPU minutes a run at most). The ss_cold ramp first timed out, because the timer powered up enabled and its ring crawled below 1.1 V; the timer now powers up parked (timer power-up note). The 1 ms ramp at tt gave no wrong bit, but the latch set, cleared and set again within 0.7 us before the count began (start-up ramp note).
    * - R13
      - serious
      - The wake-up figure was BGOOD, not valid outputs: a waveform with BGOOD at 3 us and an output 5 % above
@@ -164,7 +170,7 @@ estimated wire loads.
        edge within 5 ns of BGOOD, and any other edge while the light is constant is false, in the wake-up and
        function measurements alike.
      - Known-waveform tests in ``tests/test_measure.py`` (a late edge before and after BGOOD), then ``wakeup``
-       and ``function``. Result, @CIRESULT_R13@
+       and ``function``. Result, clean-clone CI run of commit 74a1483: no false edge at 1 uA at any corner (wake-up 3.81 us to 4.74 us), none at 100 nA at any corner (11.9 us to 19.1 us) and none at 5 uA at ff_hot; the tt and ss_cold runs at 5 uA stop at the channels' release (open, wake-up stop note). No function run has a false edge.
    * - R14
      - serious
      - The trip measurement paired the first rising and first falling edge without checking order or count, so
@@ -193,7 +199,7 @@ estimated wire loads.
        The hysteresis copy moved into the channel leaf as well, and the long run is now the static HREF line.
      - ``delay`` at every corner, on the analog section with the sequencer's output gates. Result, schematic
        (``signoff sim`` of the working tree before commit 0b26fa7): 0.67 us at ss_cold, 0.74 us at tt and
-       0.89 us at ff_hot. @CIRESULT_R17@
+       0.89 us at ff_hot. In the clean-clone CI run of commit 74a1483, with the core extracted: 0.67 us at ss_cold, 0.74 us at tt and 0.87 us at ff_hot.
    * - R18
      - serious
      - A core array with taps only in its ring breaks Magic's LU.2 rule (every n-diffusion within 15 um of a
@@ -201,7 +207,7 @@ estimated wire loads.
      - A contacted tap stripe in every row gap, every row the same; the layout script stops if any device is
        more than 15 um from a tap or any group's centroid is more than 0.5 um from the array centre.
      - ``signoff run signoff/soalume_core.toml``. Result, extracted: no DRC error in Magic's full rules or the
-       kit's KLayout deck, LVS match (154 devices), the worst device about 3 um from a tap. @CIRESULT_R18@
+       kit's KLayout deck, LVS match (154 devices), the worst device about 3 um from a tap. The same configuration passes in the clean-clone CI run of commit 74a1483.
    * - R19
      - serious
      - Clearing bias_ok from the rail detectors on a supply dip brings back the release oscillation: releasing
@@ -209,7 +215,7 @@ estimated wire loads.
      - Only PD, a missing IREF or the brown-out detector clears the latch, and the clear wins over the set. The
        boosts stay armed after the latch sets. The IREF check no longer watches VBP, which the release kicks.
      - The ``dip`` row of the project's own (VDD from the corner's supply to 1.0 V and back, PD low, light on,
-       the code changing during the dip). Result, @CIRESULT_R19@
+       the code changing during the dip). Result, clean-clone CI run of commit 74a1483, core extracted: no wrong bit after the dip at any corner, BGOOD falls in the dip and returns 3.15 us to 4.21 us after the supply.
    * - R20
      - moderate
      - Two planted faults of the plan would not have been caught: a slip in the core's schematic is invisible
@@ -220,7 +226,7 @@ estimated wire loads.
        (``input_mirror_length.patch``) gave a decision delay of 1.33 us at ff_hot and 1.07 us at tt, and moved
        the model's ``tau_us`` at tt from 0.170 to 0.433; the clamp of the regulation amplifier with its gate on
        the wrong net (``rgc_clamp_gate.patch``) gave a phase margin of 10.9 degrees at ss_cold and 1 uA; one
-       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. @CIRESULT_R20@
+       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. In the clean-clone CI run of commit 74a1483 each of the three is caught (faults check of both configurations).
    * - R21
      - minor
      - The stability bench printed 180 degrees whenever the loop gain at 1 Hz was below 0 dB, the model's
@@ -230,7 +236,7 @@ estimated wire loads.
        when the peak gain over frequency is below 0 dB. The offset deck loads H with the channel's hysteresis
        copy and sinks node C through the threshold cascode. The supply current is averaged from 1 us after
        BGOOD, and the bench fails without BGOOD.
-     - ``stability``, ``model`` and ``supply``. Result, @CIRESULT_R21@
+     - ``stability``, ``model`` and ``supply``. Result, clean-clone CI run of commit 74a1483: phase margin at least 74.3 degrees from 1 nA to 1 uA, and at 7.5 uA the peak loop gain is below 0 dB at every corner (180 reported); the model's comparator offset is -0.004 % to -0.005 %; supply current 34.3 uA after BGOOD at tt.
    * - R22
      - minor
      - Records that did not match their runs: the mismatch and CI-time rows of this table carried the

@@ -1,8 +1,7 @@
 """Supply dip: BGOOD must fall during the dip, come back after it, and the bits must be right on both sides.
 
 Logic levels are read against half of the supply at the same instant, because a flag that merely follows a
-sagging rail must not pass for a low one. Run after benches/dip.sp as `python3 -m soalume.dip` in the run
-folder named by SIGNOFF_DIR.
+sagging rail must not pass for a low one. The dip testbench runs it as `python3 -m soalume.bench dip`.
 """
 
 import os

@@ -5,8 +5,12 @@ The signed-off corners are tt, ss_cold (slow, 1.62 V, -40 C, resistors and capac
 range allows: slow and fast transistors at -40 C and 105 C, each at 1.62 V and 1.98 V with the passives at their
 usual side, and the passives crossed against the transistors (fast with high resistors and capacitors at 105 C
 and 1.98 V, slow with low ones at -40 C and 1.62 V). The corners are in `benches/crossings.toml` and the runs
-are repeated with `make crossings`. Every figure below is from the schematic netlists of the commit that adds
-this page, run with `signoff sim benches/crossings.toml BENCH --corner ...`.
+are repeated with `make crossings`. Every figure below comes from the schematic netlists, run with `signoff sim
+benches/crossings.toml BENCH --corner ...` while the blocks were being finished, so each table names its commit.
+The comparator, core trip, timer, sequencer and front-end runs used commit 797475d, the stability runs commit
+a0e7a6a, the mismatch runs commit a0e7a6a and the bias runs commit 0b26fa7. The later changes were not rerun
+here: the hysteresis copies moving into the channels (0b26fa7), the bias rework (0b26fa7, for every block but
+the bias) and the timer's power-up default (3e4f5f6).
 
 | Crossing | Timer period, 1.03 uA / 7.5 uA (ns) | Core trip, up / down | Hysteresis (%) | Comparator threshold (V) | Pin voltage, 100 nA to 7.5 uA (V) | RGC phase margin, worst (deg) |
 |---|---|---|---|---|---|---|

@@ -35,3 +35,8 @@ false edge).
 
 The fix belongs to the input stage: hold the common-gate gate near its working level in power-down instead of at
 VSS, or release the pin clamp after the gate. Neither is in the bias block, and the row stays open.
+
+Since the timer powers up parked, the same stop also ends the tt wake-up run at 5 uA (1.68 us) and the ss_cold
+function run at 5 uA (1.81 us), both about 20 ns after the release, with trouble at `in0` (clean-clone CI run of
+commit 74a1483). Before that change both ran through, so the event sits close to what ngspice can follow and
+small changes in timing move it in or out of a run.
