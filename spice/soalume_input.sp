@@ -32,8 +32,5 @@ XNP1 NOR1 PDA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=
 XNP2 KICK SENSE NOR1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one gate
 XNN1 KICK PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one gate
 XNN2 KICK SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one gate
-* XGK lifts the common-gate gate for as long as KICK lasts. The amplifier alone charges it from VSS
-* with 0.5 uA, and at 5 uA the photocurrent meanwhile drags the pin below VSS.
-XGK VDD KICK GATE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, a few uA at most
 XKD MIR KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ limits the pull-down current
 .ends

@@ -40,11 +40,3 @@ Since the timer powers up parked, the same stop also ends the tt wake-up run at 
 function run at 5 uA (1.81 us), both about 20 ns after the release, with trouble at `in0` (clean-clone CI run of
 commit 74a1483). Before that change both ran through, so the event sits close to what ngspice can follow and
 small changes in timing move it in or out of a run.
-
-## Fix
-
-The KICK signal of the input stage, high from the release until the mirror conducts, now also drives a long
-NMOS (W=0.42 L=4) from VDD to the common-gate gate, so the gate comes up without waiting for the amplifier's
-0.5 uA. With it the three runs that stopped run through (`signoff sim` on a copy of commit 406f2aa with the
-device added): wake-up at 5 uA, tt 1.99 us and ss_cold 2.55 us, no false edge and 34 clocks each, and the
-ss_cold function run at 5 uA with no wrong bit.
