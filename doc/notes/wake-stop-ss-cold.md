@@ -40,3 +40,14 @@ Since the timer powers up parked, the same stop also ends the tt wake-up run at 
 function run at 5 uA (1.81 us), both about 20 ns after the release, with trouble at `in0` (clean-clone CI run of
 commit 74a1483). Before that change both ran through, so the event sits close to what ngspice can follow and
 small changes in timing move it in or out of a run.
+
+## A fix that was tried and not kept
+
+The KICK signal of the input stage, high from the release until the mirror conducts, was made to drive a long
+NMOS (W=0.42 L=4) from VDD to the common-gate gate as well, so that the gate comes up without waiting for the
+amplifier's 0.5 uA. On a copy of commit 406f2aa with that device, `signoff sim` ran the three stopping runs
+through: wake-up at 5 uA in 1.99 us at tt and 2.55 us at ss_cold, no false edge and 34 clocks each, and the
+ss_cold function run at 5 uA with no wrong bit. In the clean-clone CI run of that change (commit 9ed0ac1) the
+runs became slower, though: the ss_cold wake-up at 100 nA passed 12 CPU minutes and the ss_cold dip 10.7
+before the run was read, against 7.4 and 6.7 without the device. The change was reverted. A kick that ends
+when the gate reaches its level, not when the mirror conducts, is the next thing to try.
