@@ -47,7 +47,9 @@ The KICK signal of the input stage, high from the release until the mirror condu
 NMOS (W=0.42 L=4) from VDD to the common-gate gate as well, so that the gate comes up without waiting for the
 amplifier's 0.5 uA. On a copy of commit 406f2aa with that device, `signoff sim` ran the three stopping runs
 through: wake-up at 5 uA in 1.99 us at tt and 2.55 us at ss_cold, no false edge and 34 clocks each, and the
-ss_cold function run at 5 uA with no wrong bit. In the clean-clone CI run of that change (commit 9ed0ac1) the
-runs became slower, though: the ss_cold wake-up at 100 nA passed 12 CPU minutes and the ss_cold dip 10.7
-before the run was read, against 7.4 and 6.7 without the device. The change was reverted. A kick that ends
-when the gate reaches its level, not when the mirror conducts, is the next thing to try.
+ss_cold function run at 5 uA with no wrong bit. The clean-clone CI run of that change (commit 9ed0ac1) showed
+its cost, though. Every function run and the wake-up runs at 5 uA passed, but the wake-up at 1 uA grew to
+4.95 us at ss_cold (4.74 us without the device), and the ss_cold wake-up at 100 nA and the ss_cold dip ran past
+12 and 10.7 CPU minutes (7.4 and 6.7 without it). That run was stopped there and has no verdict. The change was
+reverted. A kick that ends when the gate reaches its level, not when the mirror conducts, is the next thing to
+try.
