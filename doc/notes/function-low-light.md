@@ -3,13 +3,13 @@
 The function testbench at 100 nA mean spent most of its 13 to 18 CPU minutes in the wake-up, where the time
 step stays near 1 ns while the timer counts for 12 us to 19 us. The wake-up at 100 nA is the wake-up testbench's
 job, so the function testbench now wakes the macro at 1 uA and dims the light to the test level before the
-first code. The codes and their checks are unchanged. A run at 100 nA now takes about 4 to 5 CPU minutes.
+first code. The codes and their checks are unchanged. A run at 100 nA now takes about 4 to 6 CPU minutes.
 
 ## Two failures on the way
 
 A dim from 1 uA to 100 nA within 1 us gave 8 wrong bits at tt. The copies follow the light at once, but SUM
-with its 40 pF and more settles at the pace of 100 nA, so for a few microseconds the threshold stood at about
-ten times the lit channels and every output fell, then rose again. An LED never dims that fast, so the bench
+with its 40 pF and more settles at the pace of 100 nA, so for a few microseconds the threshold stood far above
+the lit channels and every output fell, then rose again. An LED never dims that fast, so the bench
 now dims exponentially over 30 us, starting 6 us after PD falls, and the codes start at 60 us.
 
 The first exponential dim started 4 us into the run instead of 16 us. ngspice expands each brace expression of
