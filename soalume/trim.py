@@ -43,10 +43,10 @@ class Window:
         self.code, self.centre, self.span = code, centre, span
 
 
-def sweeps(windows, vdd, folder, name, step=STEP):
+def sweeps(windows, vdd, folder, name, step=STEP, imean=IMEAN):
     """Stimulus and control lines for one DC sweep a window, each written to NAME_INDEX.dat."""
     lines = ["vsweep sweep 0 0", "vlow low 0 1", "vhigh high 0 1",
-             f"bphoto0 light0 0 i={IMEAN:g}*(v(low)+(v(high)-v(low))*(1-abs(1-v(sweep))))"]
+             f"bphoto0 light0 0 i={imean:g}*(v(low)+(v(high)-v(low))*(1-abs(1-v(sweep))))"]
     for bit in range(4):
         lines += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
     lines += [".options itl2=200", ".control", "save i(vsense0) v(cmp0) v(bias_ok)", *follow(folder)]
@@ -55,15 +55,15 @@ def sweeps(windows, vdd, folder, name, step=STEP):
         lines += [f"alter vlow dc={window.centre - window.span:.6f}",
                   f"alter vhigh dc={window.centre + window.span:.6f}",
                   f"dc vsweep 0 2 {step:g}",
-                  f"let ratio = 8*i(vsense0)/(i(vsense0)+{7 * IMEAN:g})",
+                  f"let ratio = 8*i(vsense0)/(i(vsense0)+{7 * imean:g})",
                   f"wrdata {folder / f'{name}_{index}.dat'} ratio v(cmp0) v(bias_ok)"]
     return lines + [".endc"]
 
 
-def deck(title, header, netlist, windows, vdd, folder, name, overrides="", step=STEP):
+def deck(title, header, netlist, windows, vdd, folder, name, overrides="", step=STEP, imean=IMEAN):
     return "\n".join([f"* {title}", f".include {header}", overrides, f".include {netlist}",
-                      f".param imean={IMEAN:g}", f".include {ANALOG}",
-                      *sweeps(windows, vdd, folder, name, step), ".end"])
+                      f".param imean={imean:g}", f".include {ANALOG}",
+                      *sweeps(windows, vdd, folder, name, step, imean), ".end"])
 
 
 def simulate(name, text, folder, temp):
@@ -128,9 +128,8 @@ def environment(name):
 def main():
     # The light level and a fixed code are bench parameters for the record of the trip error over the
     # light range (--at imean=100n --at code=7); the rows run at 1 uA with the code that the search picks.
-    global IMEAN
     try:
-        IMEAN = spice_number(os.environ.get("SIGNOFF_IMEAN", "1u"))
+        imean = spice_number(os.environ.get("SIGNOFF_IMEAN", "1u"))
         fixed = os.environ.get("SIGNOFF_CODE")
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR")).resolve()
@@ -145,14 +144,16 @@ def main():
             # search: every code, +-3.5 % about the trip that the nominal step gives, in steps of 0.012 %
             search = [Window(code, 1.0 + 0.0105 * (NOMINAL - code), 0.035) for code in CODES]
             simulate("search", deck("trim search at 27 C and 1.8 V", header, netlist, search, TRIM_VDD, folder,
-                                    "search", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}", SEARCH_STEP),
+                                    "search", f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}", SEARCH_STEP,
+                                    imean),
                      folder, TRIM_TEMP)
             found = window_trips(folder, "search", search, TRIM_VDD)
             chosen = choose_code([trips.centre for trips in found])
             check = [Window(chosen, found[chosen].centre, 0.025)]
 
         # check: the chosen code at the corner's own supply and temperature
-        simulate("corner", deck("trip error at the corner", header, netlist, check, vdd, folder, "corner"),
+        simulate("corner", deck("trip error at the corner", header, netlist, check, vdd, folder, "corner",
+                                  imean=imean),
                  folder, temp)
         trips = window_trips(folder, "corner", check, vdd)[0]
     except (MeasureError, OSError, ValueError) as error:
