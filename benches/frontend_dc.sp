@@ -7,13 +7,15 @@ VDD vdd 0 {vdd}
 IREFP vbp 0 1u
 XREFP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VBPC vbpc 0 {vdd-vbpc_drop}
+IREFN vdd vbn 1u
+XREFN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPDA pda 0 0
 VPDB pdb 0 {vdd}
 
 * channel, amplifier fed through its own supply ammeter
 VAMP vdda 0 {vdd}
 XAMP vdda 0 pin gate vbp soalume_rgcamp
-XIN vdd 0 pin gate c1 c2 vbpc pda pdb soalume_input
+XIN vdd 0 pin gate c1 c2 vbpc vbn pda pdb soalume_input
 VPIN pin pdk 0
 XPD pdk 0 pd_model iph={iph}
 
@@ -25,7 +27,7 @@ ISUM vdd sum {7*iph}
 
 * second channel for output compliance, copy 1 into a slow ramp
 XAMPR vdd 0 pinr gater vbp soalume_rgcamp
-XINR vdd 0 pinr gater cr c2r vbpc pda pdb soalume_input
+XINR vdd 0 pinr gater cr c2r vbpc vbn pda pdb soalume_input
 XPDR pinr 0 pd_model iph={iph}
 VCR cr 0 pwl(0 0.2 40u {vdd})
 VC2R c2r 0 {vdd/2}

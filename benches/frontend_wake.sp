@@ -9,10 +9,12 @@ VPDB pdb 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})
 IREFP vbp 0 pwl(0 0 {twake} 0 {twake+100n} 1u)
 XREFP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VBPC vbpc 0 pwl(0 {vdd} {twake} {vdd} {twake+100n} {vdd-vbpc_drop})
+IREFN vdd vbn pwl(0 0 {twake} 0 {twake+100n} 1u)
+XREFN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * channel
 XAMP vdd 0 pin gate vbp soalume_rgcamp
-XIN vdd 0 pin gate c1 c2 vbpc pda pdb soalume_input
+XIN vdd 0 pin gate c1 c2 vbpc vbn pda pdb soalume_input
 XPD pin 0 pd_model iph={iph}
 
 * node C at mid-supply, SUM with the other seven channels waking ideally

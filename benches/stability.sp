@@ -10,7 +10,7 @@ vfloor ifloor 0 {vdd/2}
 
 * channel
 XAMP vdd 0 pin amp vbp soalume_rgcamp
-XIN vdd 0 pin gate c1 c2 vbpc pda pdb soalume_input
+XIN vdd 0 pin gate c1 c2 vbpc vbn pda pdb soalume_input
 XPD pin 0 pd_model iph={iph}
 
 * loads: node C held at mid-supply, SUM with the other seven channels

@@ -44,7 +44,7 @@ FRONT_END = """* front end: copy gains and mirror settling
 xdiode in 0 pd_model iph=0
 ilight in 0 pwl(0 1u 20u 1u 20.01u 1.2u)
 xamplifier vdd 0 in gate vbp soalume_rgcamp
-xinput vdd 0 in gate c1 c2 vbpc pda pdb soalume_input
+xinput vdd 0 in gate c1 c2 vbpc vbn pda pdb soalume_input
 vcopy1 c1 0 {{vdd/2}}
 vcopy2 c2 sum 0
 isum 0 sum 7u

@@ -1,5 +1,5 @@
 * Common-gate input and two-output photocurrent mirror
-.subckt soalume_input VDD VSS PIN GATE C1 C2 VBPC PDA PDB
+.subckt soalume_input VDD VSS PIN GATE C1 C2 VBPC VBN PDA PDB
 
 * common-gate device
 XCG MIR GATE PIN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 20, saturated to 7.5 uA
@@ -14,13 +14,21 @@ XK1 C1 VBPC D1 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.
 XK2 C2 VBPC D2 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XK1
 
 * power-down clamps
-XPP PIN PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, low leakage on PIN
+XPP PIN PCL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, low leakage on PIN
 XPG GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ overrides the off amplifier
 * The cascode sources go to VSS rather than VDD. With VDD on their sources the lvt
 * cascodes leak about 0.35 uA each at ff_hot.
 XPM MIR PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, leaks little into MIR
 XP1 D1 PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ defines the cascode source
 XP2 D2 PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ defines the cascode source
+
+* delayed pin clamp
+* The pin clamp lets go about 60 ns after the gate clamp, so that a bright pin is not pulled
+* below VSS while the amplifier still charges GATE from VSS. PCL falls at 1/8 of the bias
+* unit, which tracks the amplifier's own charging current.
+XCP PCL PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the clamp at once on PD
+XCS PCL PDB pcs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, minimum
+XCI pcs VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/8 of the bias unit, about 60 ns to the clamp's threshold
 
 * wake-up pull-down on the mirror gate
 * KICK is high from wake-up until the small copy XS has charged SENSE, so XKD drains the

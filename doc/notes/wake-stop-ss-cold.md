@@ -33,8 +33,7 @@ pin and on D1 begin to conduct forward there and ngspice cannot follow them. At 
 slower and the gate is ready first, so the 1 uA wake-up at ss_cold runs through (4.75 us, 34 clock edges, no
 false edge).
 
-The fix belongs to the input stage: hold the common-gate gate near its working level in power-down instead of at
-VSS, or release the pin clamp after the gate. Neither is in the bias block, and the row stays open.
+The fix belongs to the input stage, not to the bias block.
 
 Since the timer powers up parked, the same stop also ends the tt wake-up run at 5 uA (1.68 us) and the ss_cold
 function run at 5 uA (1.81 us), both about 20 ns after the release, with trouble at `in0` (clean-clone CI run of
@@ -51,5 +50,24 @@ ss_cold function run at 5 uA with no wrong bit. The clean-clone CI run of that c
 its cost, though. Every function run and the wake-up runs at 5 uA passed, but the wake-up at 1 uA grew to
 4.95 us at ss_cold (4.74 us without the device), and the ss_cold wake-up at 100 nA and the ss_cold dip ran past
 12 and 10.7 CPU minutes (7.4 and 6.7 without it). That run was stopped there and has no verdict. The change was
-reverted. A kick that ends when the gate reaches its level, not when the mirror conducts, is the next thing to
-try.
+reverted.
+
+## Fix
+
+The pin clamp now lets go after the gate clamp. Its gate PCL rises with PD at once and falls through a
+current source at 1/8 of the bias unit (VBN), so it reaches the clamp's threshold some 60 ns after PDA falls.
+The pin stays at VSS while the amplifier charges GATE, and the delay is set by a bias current as the gate's
+charging is, so the two track over the corners. A copy of the deck with an ideal 50 ns RC in the clamp's gate
+showed the mechanism first (wake-up at tt and 5 uA 1.95 us, at ss_cold 2.53 us).
+
+With the three devices in `soalume_input`, `signoff sim` ran every stopping case through:
+
+| Run | Result |
+|---|---|
+| wakeup, tt, 5 uA | 2.00 us, 34 clocks, no false edge |
+| wakeup, ss_cold, 5 uA | 2.58 us, 34 clocks, no false edge |
+| function, ss_cold, 5 uA | no wrong bit |
+| wakeup, ss_cold, 1 uA | 4.81 us (4.74 us before), no false edge |
+
+The 1 uA wake-up at ss_cold is 70 ns later than before, because the pin is held that much longer. The
+clamp adds no static current, since its pull-up is off and its pull-down stack is off in power-down.
