@@ -1,7 +1,7 @@
-* Soalume function testbench: wake-up, then 1, 4 and 7 of 8 channels lit
+* Soalume function testbench: 1, 4 and 7 of 8 channels lit, from the state after wake-up
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
-.include benches/lib/pacer.sp
+.include benches/lib/awake.sp
 
 .param imean=1u
 .param code=7
@@ -9,13 +9,15 @@
 .param tu={1e-6*max(1, 1e-6/imean)}
 * seven lit channels leave 0.2 of the mean to the dark one, so the lit ones sit 11.4 % above the mean
 .param hi7={7.8/7}
-.param wake={max(imean, 1e-6)}
-.param dim={tu + 6e-6}
 
 * supply and logic pins
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-vpd pdsource 0 pwl(0 {vdd} {tu} {vdd} {tu+2e-9} 0)
+* The run starts awake, with PD low and BGOOD high at its operating point. Waking up costs
+* about 85 % of the time points of a run that starts in power-down, because the timer's count
+* needs nanosecond steps, and the wake-up with its bits belongs to the wake-up testbench,
+* which runs at the same corners and light levels. The first code lasts until 6 tu.
+vpd pdsource 0 0
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
 xreference vdd iref iref_source iref=1u
@@ -31,7 +33,7 @@ vsense5 in5 light5 0
 vsense6 in6 light6 0
 vsense7 in7 light7 0
 
-* codes: the wake-up code, then six codes of 2 tu each from 6 tu
+* codes: the first code, then six codes of 2 tu each from 6 tu
 ilight0 light0 0 pwl(0 {1.2*imean}
 + {6*tu} {1.2*imean} {6*tu+1e-8} {0.8*imean}
 + {8*tu} {0.8*imean} {8*tu+1e-8} {1.2*imean}
@@ -97,28 +99,12 @@ ilight7 light7 0 pwl(0 {1.2*imean}
 + {16*tu} {hi7*imean} {16*tu+1e-8} {1.2*imean}
 + )
 
-* Below 1 uA the macro wakes at 1 uA mean and the light then dims to the test level,
-* because the wake-up at 100 nA belongs to the wake-up testbench and would cost about ten
-* CPU minutes more here. The dimming starts 6 us after PD falls, well after BGOOD, and falls
-* exponentially over 30 us. A step from 1 uA to 100 nA in 1 us pulls the lit outputs low for
-* a few microseconds while SUM follows, which an LED never asks of the macro.
-bwake0 light0 0 i = {1.2*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake1 light1 0 i = {0.8*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake2 light2 0 i = {1.2*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake3 light3 0 i = {0.8*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake4 light4 0 i = {0.8*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake5 light5 0 i = {1.2*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake6 light6 0 i = {0.8*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-bwake7 light7 0 i = {1.2*imean}*(pow({wake/imean}, max(0, 1 - max(0, time - {dim})/30e-6)) - 1)
-
 xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 + out0 out1 out2 out3 out4 out5 out6 out7 bgood soalume_top
 
 * the pin loads run from their own supply, so that the macro's current is measured alone
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
-
-xpacer xdut.osc_en step_pacer
 
 .options method=gear klu
 .tran 2n {18*tu} 0 {tu/50}

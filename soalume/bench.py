@@ -35,9 +35,9 @@ def _traces(name):
     return data, currents, outputs
 
 
-def function(settle, name="function.dat"):
+def function(settle, name="function.dat", awake=False):
     data, currents, outputs = _traces(name)
-    errors, checks = bit_errors(data["time"], currents, outputs, data["bgood"], _vdd(), settle)
+    errors, checks = bit_errors(data["time"], currents, outputs, data["bgood"], _vdd(), settle, awake=awake)
     if checks == 0:
         raise MeasureError("no code was checked after BGOOD")
     return {"errors": errors, "checks": checks}
@@ -126,10 +126,10 @@ def stability():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
+    kinds = {"function": lambda: function(settle=0.0, awake=True), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
              "clock": clock, "stability": stability,
-             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd())}
+             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd(), awake=True)}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2

@@ -55,13 +55,16 @@ def _expected(time, currents, when):
     return levels > levels.mean()
 
 
-def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
+def dip_errors(time, supply, nominal, currents, outputs, bgood, pd, awake=False):
     """Errors and timing of a run that wakes, dips and recovers.
 
     One error is counted for each BGOOD edge missing or extra in each phase (up once before the dip,
     down once during it, up once after it), for each output that reads wrong just before the dip and
     at the end of the run, for each output that is high or has an edge while BGOOD is low, and for each
     output edge while BGOOD is up beyond the one that its release may cause.
+
+    With awake set the run starts from the state after wake-up instead. PD must then be low throughout and
+    BGOOD high at the start, and every output must hold its bit with no edge until the dip.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -78,19 +81,27 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
         raise MeasureError("a waveform holds a value that is not a number")
 
     dip = find_dip(time, supply, nominal)
-    wake = _edges(time, pd, supply, -1)
-    if wake.size != 1 or wake[0] >= dip.start:
-        raise MeasureError("PD must fall exactly once, before the dip")
-    if _edges(time, pd, supply, 1).size:
-        raise MeasureError("PD must stay low after it falls")
-
     rises = _edges(time, bgood, supply, 1)
     falls = _edges(time, bgood, supply, -1)
     errors = 0
 
     # BGOOD phases
-    first = _between(rises, wake[0], dip.start)
-    errors += abs(first.size - 1) + _between(falls, wake[0], dip.start).size
+    if awake:
+        if _edges(time, pd, supply, -1).size or _edges(time, pd, supply, 1).size or _high(time, pd, supply, time[0]):
+            raise MeasureError("a run that starts awake keeps PD low throughout")
+        if not _high(time, bgood, supply, time[0]):
+            raise MeasureError("the run was to start awake, but BGOOD is low at its start")
+        wake = time[:1]
+        first = time[:1]
+        errors += _between(rises, time[0], dip.start).size + _between(falls, time[0], dip.start).size
+    else:
+        wake = _edges(time, pd, supply, -1)
+        if wake.size != 1 or wake[0] >= dip.start:
+            raise MeasureError("PD must fall exactly once, before the dip")
+        if _edges(time, pd, supply, 1).size:
+            raise MeasureError("PD must stay low after it falls")
+        first = _between(rises, wake[0], dip.start)
+        errors += abs(first.size - 1) + _between(falls, wake[0], dip.start).size
     drop = _between(falls, dip.start, dip.end)
     errors += abs(drop.size - 1) + _between(rises, dip.start, dip.end).size
     back = _between(rises, dip.end, time[-1])
@@ -106,7 +117,8 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
     back_at = back[0] if back.size else time[-1]
     for channel in CHANNELS:
         errors += _between(edges[channel], time[0], up_at - GUARD).size
-        errors += max(0, _between(edges[channel], up_at - GUARD, down_at - GUARD).size - int(before[channel]))
+        opening = 0 if awake else int(before[channel])
+        errors += max(0, _between(edges[channel], up_at - GUARD, down_at - GUARD).size - opening)
         errors += _between(edges[channel], down_at + GUARD, back_at - GUARD).size
         window = (time > down_at + GUARD) & (time < back_at - GUARD)
         errors += int(np.any(outputs[channel][window] > 0.5 * supply[window]))
@@ -137,11 +149,11 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
     return figures
 
 
-def figures_of_run(folder, nominal):
+def figures_of_run(folder, nominal, awake=False):
     """Figures of a dip testbench run from the dip.dat that the deck wrote in folder."""
     names = (["time"] + [f"i{k}" for k in CHANNELS] + [f"out{k}" for k in CHANNELS]
              + ["bgood", "pd", "supply"])
     data = read_wrdata(os.path.join(folder, "dip.dat"), names)
     return dip_errors(data["time"], data["supply"], nominal,
                       np.array([data[f"i{k}"] for k in CHANNELS]),
-                      np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"])
+                      np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"], awake=awake)

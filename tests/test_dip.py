@@ -126,15 +126,52 @@ def test_a_value_that_is_not_a_number_fails():
         run(outputs=outputs)
 
 
-def write_run(path):
+def awake_run(outputs=None, bgood=None, pd=None):
+    """A clean run that starts awake: BGOOD high from the start, down at 7.3 us, up again at 12 us."""
     supply = supply_dip()
-    bgood = supply * (step(5e-6) - step(7.3e-6) + step(12e-6))
-    outputs = np.zeros((8, TIME.size))
-    outputs[3] = bgood
-    for channel in range(8):
-        if channel != 6:
-            outputs[channel] = outputs[channel] + supply * step(12e-6)
-    pd = VDD * (1 - step(1e-6, 2e-9))
+    if bgood is None:
+        bgood = supply * (1 - step(7.3e-6) + step(12e-6))
+    if outputs is None:
+        outputs = np.zeros((8, TIME.size))
+        outputs[3] = bgood
+        for channel in range(8):
+            if channel != 6:
+                outputs[channel] = outputs[channel] + supply * step(12e-6)
+    pd = np.zeros_like(TIME) if pd is None else pd
+    return supply, outputs, bgood, pd
+
+
+def test_clean_awake_dip_gives_no_error_and_the_known_times():
+    supply, outputs, bgood, pd = awake_run()
+    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
+    assert figures["errors"] == 0
+    assert figures["recover_us"] == pytest.approx(12.0 - 8.95, abs=0.01)
+
+
+def test_awake_run_with_an_output_edge_before_the_dip_is_caught():
+    supply, outputs, bgood, pd = awake_run()
+    outputs[5] = outputs[5] + supply * (step(3e-6) - step(3.5e-6))
+    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
+    assert figures["errors"] == 2
+
+
+def test_awake_run_with_a_wrong_starting_bit_is_caught():
+    supply, outputs, bgood, pd = awake_run()
+    outputs[3] = np.where(TIME < 7.3e-6, 0.0, outputs[3])
+    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
+    assert figures["errors"] >= 1
+
+
+def test_awake_run_that_starts_asleep_fails():
+    supply, outputs, bgood, pd = awake_run(bgood=supply_dip() * (step(5e-6) - step(7.3e-6) + step(12e-6)))
+    with pytest.raises(MeasureError):
+        dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
+    with pytest.raises(MeasureError):
+        dip_errors(TIME, supply, VDD, light(), outputs, bgood, VDD * (1 - step(1e-6, 2e-9)), awake=True)
+
+
+def write_run(path):
+    supply, outputs, bgood, pd = awake_run()
     vectors = list(light()) + list(outputs) + [bgood, pd, supply]
     columns = []
     for vector in vectors:

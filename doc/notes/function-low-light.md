@@ -24,3 +24,8 @@ hysteresis switch joins H to node C while OUT is low, and each H then carried th
 from the core to its channel. The same run with the H loads removed gave no wrong bit, and so did the run with
 the hysteresis copies moved into the channels (`signoff sim` on copies of commit 6f42b4c). The copies now sit
 beside their switches, and the long wire is the static HREF gate line.
+
+## Superseded
+
+The function testbench now starts from the state after wake-up at its own light level (awake start note),
+so the dimming is gone from it. The two failures above stay as a record.

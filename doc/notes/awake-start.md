@@ -1,0 +1,44 @@
+# Benches that start awake
+
+The clean-clone CI run of commit f0d5144 passed with 1698 s of wall time and 184 CPU minutes, against 1203 s
+and 136 minutes for the same benches on commit 74a1483 four hours earlier. The delay, trim and mismatch runs
+took about as long as before, but every whole-circuit transient took 20 % to 60 % longer. Runs of the same
+deck on both commits side by side, on a quiet machine, took the same time (dip at tt 642 s and 657 s, the
+wake-up at tt and 1 uA 5.2 and 5.3 minutes), so the machine had slowed and the new input-stage devices cost
+nothing. Either way the run sat at both limits, so CI had to get cheaper.
+
+## Where the time goes
+
+A histogram of the time points of the function runs shows that about 85 % of them fall in the wake-up
+(8,300 of 9,741 at tt and 1 uA, 8,500 of 10,315 at 100 nA), where the timer's count needs nanosecond steps
+(flip-flop time-step note). The codes after BGOOD take the rest. The dip run spends half its points in the
+first wake-up, and the supply run most of its own. Every run also pays about 39 s to read and expand the
+netlist before the first time point, whatever its length.
+
+## Fix
+
+The function, supply and dip testbenches now start from the state after wake-up, with PD low from the
+start. `benches/lib/awake.sp` gives node sets for the latches, namely the wake latch in the bias block, the
+timer's enable latch and the slave latches of the sequencer's flip-flops (ready, both synchroniser stages
+and the cleared count). A node set only seeds the first Newton iterations, so the operating point is still
+a DC solution of the whole macro, with the light of the first code on. The measurement then requires BGOOD
+high at the first sample and every output already at its bit (`bit_errors` and `dip_errors` with `awake`),
+so a node set that misses, for example after a register is renamed by synthesis, fails the run instead of
+passing it.
+
+The wake-up itself, with its bits, stays with the wake-up testbench (9 runs, every corner at 100 nA, 1 uA
+and 5 uA), the start-up testbench (supply ramp) and the dip testbench (the wake-up after the dip). The
+function runs below 1 uA no longer wake at 1 uA and dim (function at low light note), because they start
+at their own light level.
+
+| Run | Time points before | Time points now | Result now |
+|---|---|---|---|
+| function, tt, 1 uA | 9,741 | 1,540 | no wrong bit, 56 checks |
+| function, tt, 100 nA | 10,315 | 1,899 | no wrong bit, 56 checks |
+| function, tt, 5 uA | | 1,624 | no wrong bit, 56 checks |
+| dip, tt | 17,651 | 9,162 | no error, BGOOD back 3.28 us after the supply |
+| dip, ss_cold | | 10,309 | no error, BGOOD back 4.21 us |
+| supply, tt | | | 34.33 uA (34.31 uA after a wake-up in the CI run of f0d5144) |
+
+Each came from `signoff sim` on the working tree before commit. The function runs at ss_cold and ff_hot and
+all three light levels gave no wrong bit either, and the dip at ff_hot had no error (BGOOD back 3.16 us).
