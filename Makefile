@@ -39,6 +39,19 @@ build/gds/soalume_core.gds: layout/soalume_core.py
 core-png: build/gds/soalume_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/soalume_core.png
 
+# sequencer through the stock OpenROAD flow
+.PHONY: flow sequencer-png
+SEQUENCER_GDS := build/flow/results/sky130hd/soalume_sequencer/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+$(SEQUENCER_GDS): rtl/soalume_sequencer.sv flow/config.mk flow/soalume_sequencer.sdc
+	$(PYTHON) flow/run_flow.py
+
+sequencer-png: $(SEQUENCER_GDS)
+	$(KLAYOUT_PYTHON) flow/plot_sequencer.py $< doc/soalume_sequencer.png
+
 test: pytest signoff
 
 pytest:

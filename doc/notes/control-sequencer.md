@@ -22,7 +22,7 @@ Run from the project root:
     python3 -m soalume.netlist build/rtl/soalume_sequencer.v -o build/spice/soalume_sequencer.sp
     python3 -m pytest -q tests/test_netlist.py
 
-The self-checking bench compares every output against a reference model half a cycle after each falling clock edge and after every control change. It covers plain wake-up, cmp patterns, PD and bias_ok drops mid-count and after ready, a short bias_ok glitch, releases near a clock edge and 200 cycles of random control drops. It prints `failures = 0`. Changing the terminal count to 30 gives 7 failures, and dropping the clear from `osc_en` gives 338. The reset bench starts from unknown registers and prints `unknown_outputs = 0`. Removing the clear of `ready` gives 11.
+The self-checking bench compares every output against a reference model half a cycle after each falling clock edge and after every control change. It covers plain wake-up, cmp patterns, PD and bias_ok drops mid-count and after ready, a short bias_ok glitch, releases near a clock edge and 200 cycles of random control drops. It prints `failures = 0`. Changing the terminal count to 30 gives 7 failures, and dropping the clear from `osc_en` gives 338. The reset bench starts from unknown registers and prints `unknown_outputs = 0`. Removing the clear of `ready` gave 11 with the first reset bench and gives 12 with the present one (reset test note).
 
 The synthesis script reads the Liberty file as a library first, so that Yosys knows the cell pins, and keeps abc away from the lpflow cells. It maps the design to 31 cells (8 dfrtp_1, 9 and2_0 and 14 small gates, 343 um² of cell area). The netlister reads each cell's pin order from the kit's SPICE at run time.
 
