@@ -64,9 +64,22 @@ demo: all
 	signoff sim signoff/soalume.toml function --corner tt
 	$(PYTHON) -m soalume.show build/signoff/soalume.sim.function/spec/function/tt/function.dat
 
+# model-sweeps-CORNER writes one corner's record. Every record is written, failed points too, before
+# make reports a failure.
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEPS := build/model_sweeps
+
 model-sweeps: all
-	signoff sim signoff/soalume.toml model --corner tt
-	$(PYTHON) -m soalume.sweeps build/signoff/soalume.sim.model/spec/model/tt/command.log doc/model_sweeps.md
+	@status=0; for corner in $(SWEEP_CORNERS); do $(MAKE) --no-print-directory model-sweeps-$$corner || status=1; done; \
+	  $(PYTHON) -m soalume.sweeps collect doc/model_sweeps.md $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/$(corner).json) \
+	  || status=1; exit $$status
+
+model-sweeps-%: all
+	mkdir -p $(SWEEPS)
+	-signoff sim signoff/soalume.toml model --corner $* --out $(SWEEPS)/$*/model -j 1
+	-signoff sim signoff/soalume.toml delay --corner $* --out $(SWEEPS)/$*/delay -j 1
+	$(PYTHON) -m soalume.sweeps corner $* $(SWEEPS)/$*/model/spec/model/$*/command.log \
+	  $(SWEEPS)/$*/delay/spec/delay/$*/post.log $(SWEEPS)/$*.json
 
 # once before the corners count as closed; the results are in doc/crossings.md
 CROSSINGS := ss_m40_1v62,ss_m40_1v98,ss_105_1v62,ss_105_1v98,ff_m40_1v62,ff_m40_1v98,ff_105_1v62,ff_105_1v98,ff_105_1v98_rchigh,ss_m40_1v62_rclow

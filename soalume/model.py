@@ -3,7 +3,8 @@
 Block simulations at the corner give the model its parameters: copy gains and the mirror's time
 constant from one front end, threshold ratio, trim step and hysteresis from the core, and offset from
 one comparator. The model's trip ratio of channel 0 is then set against the transistors' trip ratio
-of the whole analog section at the same corner.
+of the whole analog section at the same corner, and the model's decision delay is taken with the
+delay bench's stimulus.
 """
 
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, crossings, read_wrdata, sweep_trips, trip_ratio, worst
+from .measure import MeasureError, crossings, decision_delays, read_wrdata, sweep_trips, trip_ratio, worst
 from .trim import IMEAN, STEP, Window, deck, environment, follow, simulate, window_trips
 
 OSDI = Path("build/model/soalume.osdi")
@@ -89,8 +90,7 @@ wrdata {folder}/compare_down.dat v(out) i(vt0)
 # The model is swept in DC like the transistors (the trim bench's corner check), so both give the static
 # trip and no ramp's lag enters the agreement.
 MODEL = """* Verilog-A model: channel 0 sweeps against seven channels at the mean
-.model soalume soalume_model gain1={gain1:.6g} gain2={gain2:.6g} average={average:.6g} step={step:.6g}
-+ code={code} hysteresis={hysteresis:.6g} offset={offset:.6g} tau={tau:.6g} vdd={vdd:.6g}
+{card}
 .temp {temp:g}
 nmodel in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 0 soalume
 vsense0 in0 light0 0
@@ -105,6 +105,23 @@ wrdata {data} ratio v(out0)
 .endc
 .end
 """
+
+# the delay bench's stimulus on channel 3
+DELAY = """* Verilog-A model: channel 3 steps from 0.8 to 1.2 times the mean and back
+{card}
+.temp {temp:g}
+nmodel in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 0 soalume
+vsense3 in3 light3 0
+ilight3 light3 0 pwl(0 {low:g} 7u {low:g} 7.01u {high:g} 10u {high:g} 10.01u {low:g})
+""" + "".join(f"ilight{k} in{k} 0 {IMEAN:g}\n" for k in (0, 1, 2, 4, 5, 6, 7)) + """.control
+pre_osdi {osdi}
+tran 2n 13u 0 10n
+wrdata {data} i(vsense3) v(out3)
+.endc
+.end
+"""
+
+PARAMETERS = ("gain1", "gain2", "average", "step_pct", "hysteresis_pct", "offset_pct", "tau_us")
 
 # the trim bench's corner check, about code 7's nominal trip
 WINDOW = Window(7, 1.0, 0.025)
@@ -162,6 +179,25 @@ def compare(folder, vdd):
     return float(falling - 1.0)
 
 
+def card(parameters, code, vdd):
+    """The model card, from the parameters as the model bench prints them."""
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} for the model card")
+    return (f".model soalume soalume_model gain1={parameters['gain1']:.6g} gain2={parameters['gain2']:.6g}\n"
+            f"+ average={parameters['average']:.6g} step={parameters['step_pct'] / 100:.6g} code={code}\n"
+            f"+ hysteresis={parameters['hysteresis_pct'] / 100:.6g} offset={parameters['offset_pct'] / 100:.6g}\n"
+            f"+ tau={parameters['tau_us'] * 1e-6:.6g} vdd={vdd:.6g}")
+
+
+def decision(path, vdd):
+    """Rising and falling decision delay of channel 3, in seconds, measured as the delay bench does."""
+    data = read_wrdata(path, ["time", "i3", "out3"])
+    level = 0.5 * (data["i3"].min() + data["i3"].max())
+    rising, falling = decision_delays(data["time"], data["i3"], level, data["out3"], 0.5 * vdd)
+    return max(rising), max(falling)
+
+
 def agreement(model, transistors):
     """The worse of the model's rising and falling trip against the transistors', in percentage points."""
     return abs(worst([model.rising - transistors.rising, model.falling - transistors.falling])) * 100.0
@@ -197,12 +233,17 @@ def main():
                  folder, temp)
         offset = compare(folder, vdd)
 
-        simulate("model", MODEL.format(gain1=gain1, gain2=gain2, average=average, step=step, code=WINDOW.code,
-                                       hysteresis=hysteresis, offset=offset, tau=tau, vdd=vdd, osdi=osdi,
-                                       imean=IMEAN, low=WINDOW.centre - WINDOW.span, span2=2 * WINDOW.span,
-                                       follow=steps, step_size=STEP, rest=7 * IMEAN, temp=temp,
-                                       data=folder / "model.dat"), folder, temp)
+        parameters = {"gain1": gain1, "gain2": gain2, "average": average, "step_pct": step * 100,
+                      "hysteresis_pct": hysteresis * 100, "offset_pct": offset * 100, "tau_us": tau * 1e6}
+        model_card = card(parameters, WINDOW.code, vdd)
+        simulate("model", MODEL.format(card=model_card, osdi=osdi, imean=IMEAN, low=WINDOW.centre - WINDOW.span,
+                                       span2=2 * WINDOW.span, follow=steps, step_size=STEP, rest=7 * IMEAN,
+                                       temp=temp, data=folder / "model.dat"), folder, temp)
         model = sweep_trips(folder / "model.dat", vdd, output="out0", awake=None)
+
+        simulate("model_delay", DELAY.format(card=model_card, osdi=osdi, low=0.8 * IMEAN, high=1.2 * IMEAN,
+                                             temp=temp, data=folder / "model_delay.dat"), folder, temp)
+        rise, fall = decision(folder / "model_delay.dat", vdd)
 
         simulate("transistors", deck("transistors, code 7", header, netlist, [WINDOW], vdd, folder,
                                      "transistors"), folder, temp)
@@ -211,13 +252,16 @@ def main():
         print(f"soalume.model: {error}", file=sys.stderr)
         return 1
 
-    parameters = {"gain1": gain1, "gain2": gain2, "average": average, "step_pct": step * 100,
-                  "hysteresis_pct": hysteresis * 100, "offset_pct": offset * 100, "tau_us": tau * 1e6}
+    print(f"vdd_v = {vdd:g}")
+    print(f"temp_c = {temp:g}")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     print(f"model_trip_pct = {(model.centre - 1) * 100:.4f}")
     print(f"transistor_trip_pct = {(transistors.centre - 1) * 100:.4f}")
     print(f"agreement_pp = {agreement(model, transistors):.4f}")
+    print(f"model_decision_rise_us = {rise * 1e6:.5g}")
+    print(f"model_decision_fall_us = {fall * 1e6:.5g}")
+    print(f"model_decision_us = {max(rise, fall) * 1e6:.5g}")
     return 0
 
 
