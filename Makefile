@@ -37,7 +37,7 @@ build/gds/soalume_core.gds: layout/soalume_core.py
 	$(KLAYOUT_PYTHON) layout/soalume_core.py $@
 
 core-png: build/gds/soalume_core.gds
-	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/soalume_core.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py core $< doc/soalume_core.png
 
 # sequencer through the stock OpenROAD flow
 .PHONY: flow sequencer-png
@@ -50,7 +50,7 @@ $(SEQUENCER_GDS): rtl/soalume_sequencer.sv flow/config.mk flow/soalume_sequencer
 	$(PYTHON) flow/run_flow.py
 
 sequencer-png: $(SEQUENCER_GDS)
-	$(KLAYOUT_PYTHON) flow/plot_sequencer.py $< doc/soalume_sequencer.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py sequencer $< doc/soalume_sequencer.png
 
 test: pytest signoff
 
