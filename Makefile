@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup model model-sweeps sequencer layout core-png crossings test pytest signoff demo clean
+.PHONY: all setup model model-sweeps sequencer layout core-png crossings plots test pytest signoff demo clean
 
 all: sequencer model layout
 
@@ -93,6 +93,25 @@ crossings: all
 	  --out build/crossings/stability > build/crossings/stability.log
 	signoff sim signoff/soalume.toml mismatch --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch \
 	  > build/crossings/mismatch.log
+
+# Datasheet plots, outside CI. Each run leaves a stamp (NAME.cpu), so a second make only draws again.
+# Run it without make -j, because every run already keeps two simulations going.
+PLOT_RUNS := trim delay wakeup supply powerdown
+PLOT_INPUTS := build/spice/soalume_sequencer.sp build/model/soalume.osdi build/gds/soalume_core.gds \
+  $(wildcard spice/*.sp benches/lib/*.sp) signoff/soalume.toml signoff/soalume.limits.toml benches/plots.toml
+
+plots: $(PLOT_RUNS:%=build/plots/%.cpu)
+	$(PYTHON) -m soalume.plots draw build/plots doc
+
+build/plots/trim.cpu: soalume/trim.py soalume/measure.py
+build/plots/delay.cpu build/plots/wakeup.cpu: soalume/bench.py soalume/measure.py
+build/plots/%.cpu: $(PLOT_INPUTS)
+	$(PYTHON) -m soalume.plots run build/plots $*
+
+build/plots/delay.cpu: benches/delay.sp
+build/plots/wakeup.cpu: benches/wakeup.sp
+build/plots/supply.cpu: benches/supply.sp
+build/plots/powerdown.cpu: benches/powerdown.sp
 
 clean:
 	rm -rf build

@@ -8,6 +8,9 @@
 
 .param imean=1u
 .param code=7
+* time unit, stretched below 1 uA so that the step waits for a settled node C; at 1 uA the
+* step comes at 7 us and goes back at 10 us
+.param tu={1e-6*max(1, 1e-6/imean)}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -29,7 +32,7 @@ vsense7 in7 light7 0
 ilight0 light0 0 {imean}
 ilight1 light1 0 {imean}
 ilight2 light2 0 {imean}
-ilight3 light3 0 pwl(0 {0.8*imean} 7u {0.8*imean} 7.01u {1.2*imean} 10u {1.2*imean} 10.01u {0.8*imean})
+ilight3 light3 0 pwl(0 {0.8*imean} {7*tu} {0.8*imean} {7*tu+1e-8} {1.2*imean} {10*tu} {1.2*imean} {10*tu+1e-8} {0.8*imean})
 ilight4 light4 0 {imean}
 ilight5 light5 0 {imean}
 ilight6 light6 0 {imean}
@@ -69,7 +72,7 @@ vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 vdd loadsupply 0 loads
 
 .options method=gear klu
-.tran 2n 13u 0 20n
+.tran 2n {13*tu} 0 {20*tu/1000}
 
 .control
 save i(vsense3) v(out3)
