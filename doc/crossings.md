@@ -10,7 +10,8 @@ benches/crossings.toml BENCH --corner ...` while the blocks were being finished,
 The comparator, core trip, timer, sequencer and front-end runs used commit 797475d, the stability runs commit
 a0e7a6a, the mismatch runs commit a0e7a6a and the bias runs commit 0b26fa7. The later changes were not rerun
 here: the hysteresis copies moving into the channels (0b26fa7), the bias rework (0b26fa7, for every block but
-the bias) and the timer's power-up default (3e4f5f6).
+the bias), the timer's power-up default (3e4f5f6) and the delayed pin clamp of the input stage (f0d5144),
+which acts only at the release from power-down.
 
 | Crossing | Timer period, 1.03 uA / 7.5 uA (ns) | Core trip, up / down | Hysteresis (%) | Comparator threshold (V) | Pin voltage, 100 nA to 7.5 uA (V) | RGC phase margin, worst (deg) |
 |---|---|---|---|---|---|---|
