@@ -269,19 +269,19 @@ def delay_plot(root, doc):
     header = ("Mean current", *[f"{corner} rise / fall (us)" for corner in run.corners])
     rows = [(amperes(value), *[f"{found[corner][index][0] * 1e6:.3f} / {found[corner][index][1] * 1e6:.3f}"
                       for corner in run.corners]) for index, value in enumerate(CURRENTS)]
-    # The bench holds the step for a fixed time, so at the lowest current the output rises late in it and
-    # the step back starts before node C has settled. Say how late, because it shortens the falling delay.
+    # Below 1 uA the bench stretches its hold as one over the current. Say how long the output had to settle
+    # before the step back at the lowest current, because a short wait would shorten the falling delay.
     left = {corner: (found[corner][0][2] - found[corner][0][0]) * 1e6 for corner in run.corners}
     hold = found[run.corners[0]][0][2] * 1e6
     text = ("Each delay runs from the channel's current step to the OUT3 edge of the same sense, read from the "
-            f"run's delay.dat. The testbench holds channel 3 at 1.2 times the mean for {hold:.1f} us. At "
-            f"{amperes(CURRENTS[0])} the output rises only {min(left.values()):.2f} us to "
-            f"{max(left.values()):.2f} us before the step back (least at {min(left, key=left.get)}), so node C "
-            "starts the falling step short of its settled level.")
+            "run's delay.dat. The testbench holds channel 3 at 1.2 times the mean for three time units, 3 us "
+            f"at 1 uA and above and stretched as one over the current below ({hold:.0f} us at "
+            f"{amperes(CURRENTS[0])}). At {amperes(CURRENTS[0])} the output has risen {min(left.values()):.1f} us "
+            f"to {max(left.values()):.1f} us before the step back.")
     early = [corner for corner in run.corners if found[corner][0][1] < found[corner][1][1]]
     if early:
-        text += (f" We take that to be why the falling delay at {amperes(CURRENTS[0])} reads below the one at "
-                 f"{amperes(CURRENTS[1])} at {' and '.join(early)}. A longer hold at low light was not run.")
+        text += (f" The falling delay at {amperes(CURRENTS[0])} still reads below the one at "
+                 f"{amperes(CURRENTS[1])} at {' and '.join(early)}.")
     return {"file": "delay.png", "title": "Decision delay against mean current", "runs": [run], "text": text,
             "table": [header, *rows]}
 
