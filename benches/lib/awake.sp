@@ -6,10 +6,6 @@
 * instance names that synthesis gives the sequencer's registers today; a bench that starts
 * awake fails when BGOOD is not high at its start, so a renamed register shows at once.
 .nodeset v(xdut.xanalog.xbias.awake)={vdd} v(xdut.xanalog.xbias.asleep)=0
-.nodeset v(xdut.xanalog.xbias.bod)={vdd} v(xdut.xanalog.xbias.bod_b)=0
-.nodeset v(xdut.xanalog.xbias.iref_ok)={vdd} v(xdut.xanalog.xbias.iref_bad)=0
-.nodeset v(xdut.xanalog.xbias.okb)=0 v(xdut.xanalog.xbias.okay)={vdd}
-.nodeset v(xdut.xanalog.xbias.flt)=0 v(xdut.xanalog.xbias.set)={vdd}
 .nodeset v(xdut.xanalog.xtimer.enl)=0 v(xdut.xanalog.xtimer.enlb)={vdd}
 
 * sync[0], sync[1] and ready (BGOOD)
