@@ -42,3 +42,15 @@ at their own light level.
 
 Each came from `signoff sim` on the working tree before commit. The function runs at ss_cold and ff_hot and
 all three light levels gave no wrong bit either, and the dip at ff_hot had no error (BGOOD back 3.16 us).
+
+## A node set that broke the low-light runs
+
+In the clean-clone CI run of commit f61e748 the dip at ss_cold took 16 CPU minutes against 7 at tt, because its
+operating point needed ngspice's whole fallback chain (gmin stepping, source stepping, then a transient
+operating point). Commit cf8fbc9 added node sets for the bias block's detectors (brown-out, IREF check,
+agreement filter), which let the dip at every corner converge by gmin stepping in a short run. Its clean-clone
+CI run showed what they did elsewhere before it was stopped: at 100 nA the function run at ff_hot started with
+BGOOD low, and the one at tt gave 13 wrong bits over 13,629 time points, because the macro went through a
+wake-up of its own. The node sets guessed detector levels that do not hold at every light level, which the
+check at the start of each run caught. They were reverted (a9a9c62). Seeding only the latches, as before, is
+what the benches use, and the slow operating point of the dip at ss_cold stays a cost to cut.
