@@ -1,16 +1,14 @@
-* Soalume supply current at a 1 uA mean, awake
+* Soalume supply current at a 1 uA mean, after wake-up
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
-.include benches/lib/awake.sp
+.include benches/lib/pacer.sp
 
 .param imean=1u
 .param code=7
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-* The run starts from the state after wake-up (PD low, BGOOD high), because the current is a
-* steady-state figure and the wake-up's timer steps would cost most of the run.
-vpd pdsource 0 0
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
 * the reference runs from its own supply; what it drives into IREF is sensed and counted
@@ -34,24 +32,25 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
+xpacer xdut.osc_en step_pacer
+
 .csparam supply={vdd}
 .options method=gear
-.tran 2n 4u 0 20n
+.tran 2n 11u 0 20n
 
 .control
 save i(vsupply) i(viref) v(bgood)
 run
-* The average runs from 1 us to the end. BGOOD must be high over the whole run, or no figure is
-* printed and the run fails.
+* The average starts 1 us after BGOOD, once the outputs have settled. Without BGOOD the measure fails,
+* and so does the run.
 let half = supply/2
-meas tran bgood_low min v(bgood) from=0 to=4u
-meas tran isupply avg i(vsupply) from=1u to=4u
-meas tran iref_pin avg i(viref) from=1u to=4u
-if bgood_low > half
-  let idd_ua = (iref_pin-isupply)*1e6
-  echo "idd_ua = $&idd_ua"
-else
-  echo "BGOOD is low during the run, so there is no supply current to give"
-end
+meas tran ready when v(bgood)=$&half rise=1
+let settled = ready+1u
+meas tran isupply avg i(vsupply) from=$&settled to=11u
+meas tran iref_pin avg i(viref) from=$&settled to=11u
+let idd_ua = (iref_pin-isupply)*1e6
+let ready_us = ready*1e6
+echo "ready_us = $&ready_us"
+echo "idd_ua = $&idd_ua"
 .endc
 .end

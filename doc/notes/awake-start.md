@@ -17,8 +17,8 @@ netlist before the first time point, whatever its length.
 
 ## Fix
 
-The function, supply and dip testbenches now start from the state after wake-up, with PD low from the
-start. `benches/lib/awake.sp` gives node sets for the latches, namely the wake latch in the bias block, the
+The function and dip testbenches now start from the state after wake-up, with PD low from the start (the
+supply testbench did too for a while, see the last section). `benches/lib/awake.sp` gives node sets for the latches, namely the wake latch in the bias block, the
 timer's enable latch and the slave latches of the sequencer's flip-flops (ready, both synchroniser stages
 and the cleared count). A node set only seeds the first Newton iterations, so the operating point is still
 a DC solution of the whole macro, with the light of the first code on. The measurement then requires BGOOD
@@ -54,3 +54,14 @@ BGOOD low, and the one at tt gave 13 wrong bits over 13,629 time points, because
 wake-up of its own. The node sets guessed detector levels that do not hold at every light level, which the
 check at the start of each run caught. They were reverted (a9a9c62). Seeding only the latches, as before, is
 what the benches use, and the slow operating point of the dip at ss_cold stays a cost to cut.
+
+## Supply current at 105 C
+
+The supply testbench started awake as well from commit 9b8c788, and at tt it gave 34.33 uA, against 34.31 uA
+after a real wake-up (clean-clone CI runs of f61e748 and f0d5144). The datasheet's plot over temperature then
+showed what that start can hide: at tt and 105 C the awake run gave 159.7 uA in `make plots` and 59.5 uA in a
+copy of the same deck with more nodes saved, against 34.45 uA after a real wake-up. The timer was parked and
+the bias rails at their levels, so some other node of the macro sat at a DC solution that a wake-up never
+reaches, with current through it, and nothing in the run's checks looks at current. The supply testbench wakes
+the macro again (as in commit 8076158). The function and dip testbenches keep the awake start, because every
+bit is checked from the first sample, but a current figure must not come from it.
