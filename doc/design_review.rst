@@ -46,17 +46,17 @@ while every other block stayed schematic. A later reading of the first landing a
        180 um^2, and no compensation capacitor on the amplifier, so the common-gate gate rises in about
        0.1 us.
      - ``wakeup`` at ss_cold (row ``wakeup_time``), false edges at every corner and at 100 nA and 5 uA mean
-       (row ``wakeup_false_edges_range``). Result, clean-clone CI run of commit 74a1483, core extracted: 4.74 us at ss_cold, no
-       false edge at 1 uA at any corner, none at 100 nA mean at any corner (wake-up 11.9 us to 19.1 us), and none
-       at 5 uA mean at ff_hot. At tt and ss_cold and 5 uA the run stops with a timestep too small at the
-       channels' release and the row stays open (wake-up stop note).
+       (row ``wakeup_false_edges_range``). Result, clean-clone CI run of commit f61e748, core extracted: 4.81 us at ss_cold, no
+       false edge at 1 uA at any corner, none at 100 nA mean at any corner (wake-up 11.9 us to 19.2 us), and none
+       at 5 uA mean at any corner (1.89 us to 2.58 us). The 5 uA runs at tt and ss_cold had stopped at the
+       channels' release until the pin clamp was made to let go after the gate clamp (wake-up stop note).
    * - R4
      - serious
      - The decision delay was budgeted as mirror settling followed by a separate node C slew. At the trip the
        net current into node C is zero and grows only at the mirror's pace, which gave 0.68 us at tt and up to
        0.92 us at ff_hot before extraction.
      - One combined response, with the mirror time constant near 0.27 us at tt and node C at 20 fF or less.
-     - ``delay`` at every corner. Result, clean-clone CI run of commit 74a1483, core extracted: 0.67 us to 0.87 us, worst at ff_hot.
+     - ``delay`` at every corner. Result, clean-clone CI run of commit f61e748, core extracted: 0.67 us to 0.87 us, worst at ff_hot.
    * - R5
      - serious where IREF comes from VDD
      - IREF was sunk to VSS in power-down, so a reference fed from VDD kept flowing (0.8 uA to 1.2 uA), and the
@@ -87,30 +87,30 @@ while every other block stayed schematic. A later reading of the first landing a
      - Codes with 1, 4 and 7 of 8 channels lit. Every channel 20 % from the resulting mean is possible for
        1 and 4 lit channels only. With 7 lit, the dark channel would need a negative current, so the bench
        gives it 0.2 of the mean and the lit channels sit 11.4 % above the mean.
-     - ``function`` and ``pattern``. Result, clean-clone CI run of commit 74a1483, core extracted: no wrong bit at 1 uA and 100 nA at any
-       corner and at 5 uA at tt and ff_hot; the ss_cold run at 5 uA stops at the channels' release (open). Below
-       1 uA the bench wakes at 1 uA and dims to the test level, so no run takes more than 5 minutes.
+     - ``function`` and ``pattern``. Result, clean-clone CI run of commit f61e748, core extracted: no wrong bit at 100 nA, 1 uA and
+       5 uA at any corner. The bench starts from the state after wake-up (awake start note), so each run takes
+       under 2 CPU minutes.
    * - R9
      - minor
      - The headroom line used the amplifier's gate voltage at 100 nA. At its own 0.5 uA the pin is near
        0.47 V at ss_cold, which leaves 0.14 V for the common-gate device at 7.5 uA.
      - Common-gate W/L of 10 or more. Above about 6 uA at ss_cold the device may leave saturation, which
        costs input impedance but not accuracy.
-     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. Result, clean-clone CI run of commit 74a1483: at 7.5 uA the stage is a plain common-gate input at every corner (peak loop gain below 0 dB). The ``pattern`` run at 5 uA and ss_cold stops at the channels' release (open); in the earlier CI run of commit d5fe9e2 it gave no wrong bit.
+     - ``stability`` at 7.5 uA and ``pattern`` at 5 uA mean, ss_cold. Result, clean-clone CI run of commit f61e748: at 7.5 uA the stage is a plain common-gate input at every corner (peak loop gain below 0 dB). The ``pattern`` run at 5 uA and ss_cold gives no wrong bit.
    * - R10
      - minor
      - The mismatch budget used gm/I of 11 V^-1 where the kit gives 12 to 15 V^-1.
      - Budgeted at 13 V^-1, 1.6 % in total. The 1 % stretch needs about 550 um^2 a PMOS device, which breaks
        the decision delay.
      - ``mismatch``, 30 samples at tt (row ``mismatch_sigma`` and its stretch row). Result, schematic with the
-       core extracted, DC trip sweeps, clean-clone CI run of commit 74a1483: sigma 1.41 % over 30 samples at tt, so the 1 % stretch row is
+       core extracted, DC trip sweeps, clean-clone CI run of commit f61e748: sigma 1.43 % over 30 samples at tt, so the 1 % stretch row is
        missed. Once each at ss_cold and ff_hot (crossings page): 1.69 % and 1.14 %.
    * - R11
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit 74a1483 took 1203 s on 8 cores and about
-       136 minutes of single-thread run time, three planted faults included.
+     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit f61e748 took 1979 s on 8 cores and about
+       196 minutes of single-thread run time, four planted faults included (2.5 minutes of it).
    * - S1
      - serious
      - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
@@ -118,9 +118,8 @@ while every other block stayed schematic. A later reading of the first landing a
      - The timer period is clamped at about 25 ns. The false-edge row also runs at 100 nA and 5 uA, with two
        channels only 5 % from the mean.
      - ``wakeup`` (row ``wakeup_false_edges_range``). Result: the timer period at 7.5 uA is 22 ns to 41 ns over
-       the range crossings (crossings page, timer before its power-up change). In the clean-clone CI run of commit 74a1483, no false edge
-       at 5 uA mean at ff_hot (wake-up 1.81 us) or at 100 nA at any corner (11.9 us to 19.1 us); the tt and
-       ss_cold runs at 5 uA stop at the channels' release and the row is open.
+       the range crossings (crossings page, timer before its power-up change). In the clean-clone CI run of commit f61e748, no false edge
+       at 5 uA mean (wake-up 1.89 us to 2.58 us) or at 100 nA (11.9 us to 19.2 us) at any corner.
    * - S2
      - minor
      - Trim range, step and monotonicity were never checked on transistors, so a dead TRIM3 segment would pass
@@ -128,13 +127,13 @@ while every other block stayed schematic. A later reading of the first landing a
      - All 16 codes are swept on transistors inside the trim bench, with rows on both step ends and both
        range ends.
      - ``trim`` (rows ``trim_step_min``, ``trim_step_max``, ``trim_range_low``, ``trim_range_high``).
-       Result, clean-clone CI run of commit 74a1483, core extracted: range -7.7 % to +8.2 %, monotonic, steps 0.92 % to 1.22 %. The step rows are open after three attempts, because a trim that adds diode width changes the ratio as one over the width, so the steps shrink towards code 15 (trim step note).
+       Result, clean-clone CI run of commit f61e748, core extracted: range -7.7 % to +8.2 %, monotonic, steps 0.92 % to 1.22 %. The step rows are open after three attempts, because a trim that adds diode width changes the ratio as one over the width, so the steps shrink towards code 15 (trim step note).
    * - S3
      - serious
      - In power-down the mirror gate sits at VDD, and at wake-up its 2.7 pC could leave only through the
        photocurrent, 1.7 us at 1 uA, while the timer runs on its floor. That breaks the 5 us wake-up.
      - The mirror gate gets its own short discharge path at wake-up.
-     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.74 us at ss_cold (clean-clone CI run of commit 74a1483).
+     - ``wakeup`` at ss_cold and the front-end wake-up testbench. Result, schematic: a pull-down on each mirror gate, released by a small copy of the mirror current once the channel conducts, brings copy 2 within 2 % in 0.8 us at 1 uA and 2.7 us at 100 nA at ss_cold (front-end wake-up testbench, stand-in bias). The channels are released only once BIAS_OK is set. Whole-circuit wake-up: 4.74 us at ss_cold (clean-clone CI run of commit f61e748).
    * - R16
      - serious
      - Whole-circuit runs were too slow for the rows that need them: at a 2 ns step cap an 18 us run took about
@@ -144,12 +143,13 @@ while every other block stayed schematic. A later reading of the first landing a
        once the timer is parked (``benches/lib/pacer.sp``). The cause of the miscount is in the flip-flop
        time-step note. The wake-up bench prints the clock count with every run. Each figure takes the cheapest
        faithful run: DC sweeps for the trip points, the analog section with the output gates for the decision
-       delay, a 1 uA wake-up before dimming for the 100 nA function runs, and KLU in the whole-circuit decks.
+       delay, the function and dip testbenches starting from the state after wake-up (awake start note), and KLU in the whole-circuit decks.
      - ``clock_count`` at every corner and every bench's run time. Result, clean-clone CI run of commit
-       74a1483: 34 clocks in every wake-up run that finished, 136 one-thread minutes and 20 minutes of wall
-       time for the whole CI (277 and 46 in the run of commit d5fe9e2), and no run longer than 7.4 minutes. In
-       the clean-clone run of the commit before, 3e4f5f6, the ss_cold wake-up at 100 nA took 10.7 minutes (a
-       19 us wake-up paced at 1 ns), so its margin depends on the load. Per-bench minutes are in the README.
+       f61e748: 34 clocks in every wake-up run, 196 one-thread minutes and 1979 s of wall time for the whole CI.
+       The machine's speed moves by about two: the same benches took 136 minutes and 1203 s in the run of
+       commit 74a1483, at about 15 ms a time point, and about 35 ms a point in this one. At that speed the
+       wake-up runs at 100 nA take 13 to 18 minutes (a wake-up of 12 us to 19 us paced at 1 ns), over the
+       10-minute aim, and the CI total is over the 180-minute aim. Per-bench minutes are in the README.
    * - R12
      - serious
      - The wake latch set on a false "all rails ok" while the supply ramped: in ``soalume_bias`` alone at tt
@@ -161,7 +161,7 @@ while every other block stayed schematic. A later reading of the first landing a
        brown-out detector with hysteresis, powers up cleared, and sets only after every detector has agreed for
        about 0.2 us. BIAS_OK is buffered from the latch node.
      - ``startup`` (10 us ramp, PD low) at every corner, the ``dip`` row, and a 1 ms ramp once (start-up ramp
-       note). Result, clean-clone CI run of commit 74a1483, core extracted: ``startup`` gives no wrong bit at tt, ss_cold and ff_hot (4.5 CPU minutes a run at most). The ss_cold ramp first timed out, because the timer powered up enabled and its ring crawled below 1.1 V; the timer now powers up parked (timer power-up note). The 1 ms ramp at tt gave no wrong bit, but the latch set, cleared and set again within 0.7 us before the count began (start-up ramp note).
+       note). Result, clean-clone CI run of commit f61e748, core extracted: ``startup`` gives no wrong bit at tt, ss_cold and ff_hot. The ss_cold ramp first timed out, because the timer powered up enabled and its ring crawled below 1.1 V; the timer now powers up parked (timer power-up note). The 1 ms ramp at tt gave no wrong bit, but the latch set, cleared and set again within 0.7 us before the count began (start-up ramp note).
    * - R13
      - serious
      - The wake-up figure was BGOOD, not valid outputs: a waveform with BGOOD at 3 us and an output 5 % above
@@ -170,7 +170,7 @@ while every other block stayed schematic. A later reading of the first landing a
        edge within 5 ns of BGOOD, and any other edge while the light is constant is false, in the wake-up and
        function measurements alike.
      - Known-waveform tests in ``tests/test_measure.py`` (a late edge before and after BGOOD), then ``wakeup``
-       and ``function``. Result, clean-clone CI run of commit 74a1483: no false edge at 1 uA at any corner (wake-up 3.81 us to 4.74 us), none at 100 nA at any corner (11.9 us to 19.1 us) and none at 5 uA at ff_hot; the tt and ss_cold runs at 5 uA stop at the channels' release (open, wake-up stop note). No function run has a false edge.
+       and ``function``. Result, clean-clone CI run of commit f61e748: no false edge at 1 uA at any corner (wake-up 3.88 us to 4.81 us), none at 100 nA (11.9 us to 19.2 us) and none at 5 uA (1.89 us to 2.58 us) at any corner. No function run has a false edge.
    * - R14
      - serious
      - The trip measurement paired the first rising and first falling edge without checking order or count, so
@@ -199,7 +199,7 @@ while every other block stayed schematic. A later reading of the first landing a
        The hysteresis copy moved into the channel leaf as well, and the long run is now the static HREF line.
      - ``delay`` at every corner, on the analog section with the sequencer's output gates. Result, schematic
        (``signoff sim`` of the working tree before commit 0b26fa7): 0.67 us at ss_cold, 0.74 us at tt and
-       0.89 us at ff_hot. In the clean-clone CI run of commit 74a1483, with the core extracted: 0.67 us at ss_cold, 0.74 us at tt and 0.87 us at ff_hot.
+       0.89 us at ff_hot. In the clean-clone CI run of commit f61e748, with the core extracted: 0.67 us at ss_cold, 0.74 us at tt and 0.87 us at ff_hot.
    * - R18
      - serious
      - A core array with taps only in its ring breaks Magic's LU.2 rule (every n-diffusion within 15 um of a
@@ -207,7 +207,7 @@ while every other block stayed schematic. A later reading of the first landing a
      - A contacted tap stripe in every row gap, every row the same; the layout script stops if any device is
        more than 15 um from a tap or any group's centroid is more than 0.5 um from the array centre.
      - ``signoff run signoff/soalume_core.toml``. Result, extracted: no DRC error in Magic's full rules or the
-       kit's KLayout deck, LVS match (154 devices), the worst device about 3 um from a tap. The same configuration passes in the clean-clone CI run of commit 74a1483.
+       kit's KLayout deck, LVS match (154 devices), the worst device about 3 um from a tap. The same configuration passes in the clean-clone CI run of commit f61e748.
    * - R19
      - serious
      - Clearing bias_ok from the rail detectors on a supply dip brings back the release oscillation: releasing
@@ -215,7 +215,7 @@ while every other block stayed schematic. A later reading of the first landing a
      - Only PD, a missing IREF or the brown-out detector clears the latch, and the clear wins over the set. The
        boosts stay armed after the latch sets. The IREF check no longer watches VBP, which the release kicks.
      - The ``dip`` row of the project's own (VDD from the corner's supply to 1.0 V and back, PD low, light on,
-       the code changing during the dip). Result, clean-clone CI run of commit 74a1483, core extracted: no wrong bit after the dip at any corner, BGOOD falls in the dip and returns 3.15 us to 4.21 us after the supply.
+       the code changing during the dip). Result, clean-clone CI run of commit f61e748, core extracted: no wrong bit after the dip at any corner, BGOOD falls in the dip and returns 3.16 us to 4.21 us after the supply. The run now starts from the state after wake-up.
    * - R20
      - moderate
      - Two planted faults of the plan would not have been caught: a slip in the core's schematic is invisible
@@ -226,7 +226,7 @@ while every other block stayed schematic. A later reading of the first landing a
        (``input_mirror_length.patch``) gave a decision delay of 1.33 us at ff_hot and 1.07 us at tt, and moved
        the model's ``tau_us`` at tt from 0.170 to 0.433; the clamp of the regulation amplifier with its gate on
        the wrong net (``rgc_clamp_gate.patch``) gave a phase margin of 10.9 degrees at ss_cold and 1 uA; one
-       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. In the clean-clone CI run of commit 74a1483 each of the three is caught (faults check of both configurations).
+       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. The logic fault, the wake-up count compared against 30 (``wake_count.patch``), gave 7 failures of the sequencer's self-checking bench. In the clean-clone CI run of commit f61e748 each of the four is caught (faults check of both configurations).
    * - R21
      - minor
      - The stability bench printed 180 degrees whenever the loop gain at 1 Hz was below 0 dB, the model's
@@ -236,7 +236,7 @@ while every other block stayed schematic. A later reading of the first landing a
        when the peak gain over frequency is below 0 dB. The offset deck loads H with the channel's hysteresis
        copy and sinks node C through the threshold cascode. The supply current is averaged from 1 us after
        BGOOD, and the bench fails without BGOOD.
-     - ``stability``, ``model`` and ``supply``. Result, clean-clone CI run of commit 74a1483: phase margin at least 74.3 degrees from 1 nA to 1 uA, and at 7.5 uA the peak loop gain is below 0 dB at every corner (180 reported); the model's comparator offset is -0.004 % to -0.005 %; supply current 34.3 uA after BGOOD at tt.
+     - ``stability``, ``model`` and ``supply``. Result, clean-clone CI run of commit f61e748: phase margin at least 74.3 degrees from 1 nA to 1 uA, and at 7.5 uA the peak loop gain is below 0 dB at every corner (180 reported); the model's comparator offset is -0.004 % to -0.005 %; supply current 34.3 uA at tt. That run started the supply testbench from the state after wake-up; it now wakes first again and fails without BGOOD (34.31 uA in the clean-clone CI run of commit f0d5144), because the awake start hid a high-current DC state at 105 C (awake start note).
    * - R22
      - minor
      - Records that did not match their runs: the mismatch and CI-time rows of this table carried the
@@ -251,6 +251,6 @@ while every other block stayed schematic. A later reading of the first landing a
      - VBNC is a replica biased for 1 uA, so the trip moves at 100 nA and 5 uA in a way that one trim code
        cannot follow, and no row judged it.
      - The trip error over the light range is recorded in the README and datasheet.
-     - ``trim`` with ``--at imean=100n,5u --at code=7`` at every corner (``signoff sim`` on commit 0b26fa7,
-       core from its extraction). Result: at 100 nA the error is +0.91 % to +1.85 % (worst at ss_cold, outside
-       1.5 %), at 5 uA -0.32 % to +0.48 %.
+     - ``trim`` with ``--at imean=100n,5u --at code=7`` at every corner (``signoff sim`` on commit e3384f9,
+       core from its extraction). Result: at 100 nA the error is +0.91 % to +1.85 % (the rising trip outside
+       1.5 % at every corner), at 5 uA -0.32 % to +0.48 %.

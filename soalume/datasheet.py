@@ -85,7 +85,7 @@ def table(run_folder, run_name, configurations):
     _, values = read_values(spec / "values.csv")
     names = row_names(configurations)
     lines = [BEGIN, "",
-             f"From `signoff run signoff/soalume.toml` in {run_name}. Every transistor-level figure simulates the "
+             f"From {run_name}. Every transistor-level figure simulates the "
              "averaging core from its extracted layout and every other block from its schematic. The model row "
              "compares the Verilog-A model with those netlists, and the logic rows are the RTL in Icarus and the "
              "routed sequencer.", "",
