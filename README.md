@@ -136,38 +136,44 @@ run of commit f61e748 on this 8-core machine took 1979 s of wall time and about 
 (the `user` time of the whole run). `signoff/soalume.toml` ended in `SIGNOFF OPEN` and `signoff/soalume_core.toml`
 in `SIGNOFF PASS`.
 
-The table gives each bench's minutes of one thread in that run, read from the times of its run folders (signoff
-runs one ngspice thread a worker, eight workers on eight cores).
+A second clean-clone run, of commit b30d04b (the supply testbench woken again, documents and plots), took
+1383 s of wall time and about 142 minutes of one-thread run time, with the same verdicts (`SIGNOFF OPEN` with
+only the two trim step rows open, and `SIGNOFF PASS`). The table gives each bench's minutes of one thread in
+that run, read from the times of its run folders (signoff runs one ngspice thread a worker, eight workers on
+eight cores).
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| wakeup | 9 | 85.4 | 17.7 (ss_cold, 100 nA) |
-| dip | 3 | 30.8 | 16.1 (ss_cold) |
-| startup | 3 | 22.1 | 8.2 (ss_cold) |
-| mismatch | 30 | 19.5 | 0.8 |
-| trim | 3 | 14.6 | 4.9 (ff_hot) |
-| function | 9 | 13.6 | 1.7 (ff_hot, 100 nA) |
-| model | 3 | 4.0 | 1.5 |
-| delay | 3 | 2.8 | 0.9 |
-| powerdown | 2 | 1.9 | 1.0 |
-| flow | 1 | 1.8 | 1.8 |
-| supply | 1 | 0.5 | 0.5 |
+| wakeup | 9 | 57.9 | 11.8 (ss_cold, 100 nA) |
+| dip | 3 | 19.8 | 10.0 (ss_cold) |
+| startup | 3 | 15.9 | 6.0 (ss_cold) |
+| mismatch | 30 | 13.9 | 0.6 (tt_sample_22) |
+| trim | 3 | 10.7 | 3.7 (tt) |
+| function | 9 | 9.2 | 1.2 (ss_cold, 100 nA) |
+| supply | 1 | 7.1 | 7.1 (tt) |
+| model | 3 | 2.7 | 1.0 |
+| delay | 3 | 1.7 | 0.6 |
+| flow | 1 | 1.5 | 1.5 |
+| powerdown | 2 | 1.4 | 0.9 |
 | stability | 15 | 0.4 | under 0.1 |
-| logic, reset | 2 | under 0.1 | under 0.1 |
-| planted faults (stability, delay and logic again) | | 2.5 | |
-| all | | 200 | |
+| reset | 1 | under 0.1 | under 0.1 |
+| logic | 1 | under 0.1 | under 0.1 |
+| planted faults | | 1.7 | |
+| all | | 144 | |
 
 The machine's speed moves by about a factor of two over a day. The clean-clone run of commit 74a1483 took 1203 s
 and 136 minutes, at about 15 ms a time point of the whole circuit, and the same benches took about 35 ms a point
-in this run. At that speed the three wake-up runs at 100 nA take 13 to 18 minutes each, because the timer counts
+in the run of f61e748. At that speed the three wake-up runs at 100 nA take 13 to 18 minutes each, because the timer counts
 for 12 us to 19 us there and the flip-flops need a step near 1 ns for all of it (flip-flop time-step note), and
 they are what sets the wall time. Every ngspice run also spends about 39 s reading and expanding the netlist
-before its first time point, which is most of each mismatch sample. In this run the function, supply and dip
+before its first time point, which is most of each mismatch sample. In the run of f61e748 the function, supply and dip
 testbenches started from the state after wake-up (awake start note). They took 86 minutes in the clean-clone
-run of commit f0d5144, which still woke up in each of them, and 45 minutes in this one on a slower machine. The
+run of commit f0d5144, which still woke up in each of them, and 45 minutes in that one on a slower machine. The
 supply testbench has since gone back to a real wake-up, which adds one run of about 7 minutes at this speed.
 
-This run is over the 30 minutes of wall time and the 180 minutes of run time that CI is held to. The three
+The run of f61e748 was over the 30 minutes of wall time and the 180 minutes of run time that CI is held to,
+and the run of b30d04b within them. Even in the faster run the wake-up at ss_cold and 100 nA took 11.8 minutes
+and the dip at ss_cold 10.0. In the slower run the three
 wake-up runs at 100 nA are over the 10 minutes that a whole-circuit run may take, and the dip at ss_cold, whose
 operating point needed ngspice's transient fallback, took 16 minutes. These are the costs still to cut. The
 margins to the time-outs are thin on a machine this slow: the dip at ss_cold used 16.1 of its 20 minutes, the
