@@ -37,7 +37,6 @@ def read_table(path):
 def read_values(path):
     """Values of every row by corner, each with what it was taken at."""
     values = defaultdict(lambda: defaultdict(list))
-    names = []
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
             try:
@@ -46,12 +45,10 @@ def read_values(path):
                 raise MeasureError(f"{path}: no number in {record}") from None
             where = record["where"].split(",")[0].split()
             corner, extra = where[0], " ".join(where[1:])
-            if record["row"] not in names:
-                names.append(record["row"])
             values[record["row"]][corner].append((extra, value))
-    if not names:
+    if not values:
         raise MeasureError(f"{path} holds no value")
-    return names, values
+    return values
 
 
 def number(value):
@@ -82,7 +79,7 @@ def row_names(configurations):
 def table(run_folder, run_name, configurations):
     spec = Path(run_folder) / "spec"
     rows = read_table(spec / "table.md")
-    _, values = read_values(spec / "values.csv")
+    values = read_values(spec / "values.csv")
     names = row_names(configurations)
     lines = [BEGIN, "",
              f"From {run_name}. Every transistor-level figure simulates the "
