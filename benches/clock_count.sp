@@ -21,7 +21,7 @@ xsequencer vdd 0 clk pd bias_ok vdd 0 vdd 0 0 vdd 0 vdd
 + out0 out1 out2 out3 out4 out5 out6 out7 bgood osc_en soalume_sequencer
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
 bpace enable 0 v = pace*v(osc_en)
-xpacer enable step_pacer period={pacing}
+xpacer enable xtimer.n1 step_pacer period={pacing}
 
 .options method=gear
 .tran 1n {tstop} 0 {tmax}

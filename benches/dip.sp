@@ -65,9 +65,9 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 * The pin loads share the dipping rail, as the next stage would.
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood vdd 0 loads
 
-xpacer xdut.osc_en step_pacer period={pace}
+xpacer xdut.osc_en xdut.xanalog.xtimer.n1 step_pacer period={pace}
 
-.options method=gear klu
+.options method=gear klu bypass=1
 .tran 2n {tstop} 0 20n
 
 .control

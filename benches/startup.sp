@@ -45,9 +45,9 @@ xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 * The pacer follows osc_en only while it is a valid high above 1 V. Below that the sequencer is held in
 * reset, and the leakage levels of osc_en kept the pacer half on through the whole ramp.
 bpace pace_en 0 v = v(xdut.osc_en) > 0.5*v(vdd) && v(vdd) > 1.0 ? {vdd} : 0
-xpacer pace_en step_pacer
+xpacer pace_en xdut.xanalog.xtimer.n1 step_pacer
 
-.options method=gear klu
+.options method=gear klu bypass=1
 .tran 2n {tstop} 0 {tramp/500}
 
 .control

@@ -32,10 +32,10 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
-xpacer xdut.osc_en step_pacer
+xpacer xdut.osc_en xdut.xanalog.xtimer.n1 step_pacer
 
 .csparam supply={vdd}
-.options method=gear
+.options method=gear klu bypass=1
 .tran 2n 11u 0 20n
 
 .control
