@@ -1,8 +1,7 @@
-* Soalume supply dip testbench: awake with the light on, VDD dips to 1.0 V and back with PD low
+* Soalume supply dip testbench: wake-up with the light on, then VDD dips to 1.0 V and back with PD low
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
 .include benches/lib/pacer.sp
-.include benches/lib/awake.sp
 
 .param imean=1u
 .param code=7
@@ -10,21 +9,21 @@
 * seven lit channels leave 0.2 of the mean to the dark one, so the lit ones sit 11.4 % above the mean
 .param hi7={7.8/7}
 
-* The run starts from the state after wake-up (PD low, BGOOD high), because the first wake-up is
-* the wake-up testbench's and its timer steps would cost a third of the run. The dip starts at 2 us,
-* reaches vlow at 2.5 us, holds it for 1 us and is back at 4 us. The light turns from one lit channel
-* to seven in the middle of the dip, so stale bits show after it. BGOOD comes back by about 8.2 us at
-* ss_cold, which leaves about 3 us of constant light for a late or wrong edge to show.
-.param tdip=2u
-.param tlight=3u
-.param tstop=11u
+* The macro wakes from power-down at 1 us, as in use, and has BGOOD by about 5.8 us at ss_cold. The dip
+* starts at 7 us, reaches vlow at 7.5 us, holds it for 1 us and is back at 9 us. The light turns from
+* one lit channel to seven in the middle of the dip, so stale bits show after it. BGOOD comes back by
+* about 13 us at ss_cold, which leaves 3 us of constant light for a late or wrong edge to show.
+.param tpd=1u
+.param tdip=7u
+.param tlight=8u
+.param tstop=16u
 * pacer period; at 30 ns the count after the dip came out two clock edges short at tt
 .param pace=12n
 
 * supply and logic pins, all on the dipping rail
 vsupply supply 0 pwl(0 {vdd} {tdip} {vdd} {tdip+0.5u} {vlow} {tdip+1.5u} {vlow} {tdip+2u} {vdd})
 rsupply supply vdd 0.5
-vpd pdsource 0 0
+vpd pdsource 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2e-9} 0)
 rpd pdsource pd 1k
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}

@@ -129,7 +129,7 @@ def main(argv=None):
     kinds = {"function": lambda: function(settle=0.0, awake=True), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
              "clock": clock, "stability": stability,
-             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd(), awake=True)}
+             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd())}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2

@@ -55,16 +55,13 @@ def _expected(time, currents, when):
     return levels > levels.mean()
 
 
-def dip_errors(time, supply, nominal, currents, outputs, bgood, pd, awake=False):
+def dip_errors(time, supply, nominal, currents, outputs, bgood, pd):
     """Errors and timing of a run that wakes, dips and recovers.
 
     One error is counted for each BGOOD edge missing or extra in each phase (up once before the dip,
     down once during it, up once after it), for each output that reads wrong just before the dip and
     at the end of the run, for each output that is high or has an edge while BGOOD is low, and for each
     output edge while BGOOD is up beyond the one that its release may cause.
-
-    With awake set the run starts from the state after wake-up instead. PD must then be low throughout and
-    BGOOD high at the start, and every output must hold its bit with no edge until the dip.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -86,22 +83,13 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd, awake=False)
     errors = 0
 
     # BGOOD phases
-    if awake:
-        if _edges(time, pd, supply, -1).size or _edges(time, pd, supply, 1).size or _high(time, pd, supply, time[0]):
-            raise MeasureError("a run that starts awake keeps PD low throughout")
-        if not _high(time, bgood, supply, time[0]):
-            raise MeasureError("the run was to start awake, but BGOOD is low at its start")
-        wake = time[:1]
-        first = time[:1]
-        errors += _between(rises, time[0], dip.start).size + _between(falls, time[0], dip.start).size
-    else:
-        wake = _edges(time, pd, supply, -1)
-        if wake.size != 1 or wake[0] >= dip.start:
-            raise MeasureError("PD must fall exactly once, before the dip")
-        if _edges(time, pd, supply, 1).size:
-            raise MeasureError("PD must stay low after it falls")
-        first = _between(rises, wake[0], dip.start)
-        errors += abs(first.size - 1) + _between(falls, wake[0], dip.start).size
+    wake = _edges(time, pd, supply, -1)
+    if wake.size != 1 or wake[0] >= dip.start:
+        raise MeasureError("PD must fall exactly once, before the dip")
+    if _edges(time, pd, supply, 1).size:
+        raise MeasureError("PD must stay low after it falls")
+    first = _between(rises, wake[0], dip.start)
+    errors += abs(first.size - 1) + _between(falls, wake[0], dip.start).size
     drop = _between(falls, dip.start, dip.end)
     errors += abs(drop.size - 1) + _between(rises, dip.start, dip.end).size
     back = _between(rises, dip.end, time[-1])
@@ -117,8 +105,7 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd, awake=False)
     back_at = back[0] if back.size else time[-1]
     for channel in CHANNELS:
         errors += _between(edges[channel], time[0], up_at - GUARD).size
-        opening = 0 if awake else int(before[channel])
-        errors += max(0, _between(edges[channel], up_at - GUARD, down_at - GUARD).size - opening)
+        errors += max(0, _between(edges[channel], up_at - GUARD, down_at - GUARD).size - int(before[channel]))
         errors += _between(edges[channel], down_at + GUARD, back_at - GUARD).size
         window = (time > down_at + GUARD) & (time < back_at - GUARD)
         errors += int(np.any(outputs[channel][window] > 0.5 * supply[window]))
@@ -149,11 +136,11 @@ def dip_errors(time, supply, nominal, currents, outputs, bgood, pd, awake=False)
     return figures
 
 
-def figures_of_run(folder, nominal, awake=False):
+def figures_of_run(folder, nominal):
     """Figures of a dip testbench run from the dip.dat that the deck wrote in folder."""
     names = (["time"] + [f"i{k}" for k in CHANNELS] + [f"out{k}" for k in CHANNELS]
              + ["bgood", "pd", "supply"])
     data = read_wrdata(os.path.join(folder, "dip.dat"), names)
     return dip_errors(data["time"], data["supply"], nominal,
                       np.array([data[f"i{k}"] for k in CHANNELS]),
-                      np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"], awake=awake)
+                      np.array([data[f"out{k}"] for k in CHANNELS]), data["bgood"], data["pd"])

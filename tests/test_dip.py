@@ -32,8 +32,8 @@ def light():
     return before[:, None] * (1 - change) + after[:, None] * change
 
 
-def run(supply=None, up=5e-6, down=7.3e-6, back=12e-6, outputs=None, bgood=None):
-    """A clean run: BGOOD up at 5 us, down at 7.3 us inside the dip, up again at 12 us."""
+def waveforms(supply=None, up=5e-6, down=7.3e-6, back=12e-6, outputs=None, bgood=None):
+    """A clean run: PD falls at 1 us, BGOOD up at 5 us, down at 7.3 us inside the dip, up again at 12 us."""
     supply = supply_dip() if supply is None else supply
     if bgood is None:
         level = step(up)
@@ -49,6 +49,11 @@ def run(supply=None, up=5e-6, down=7.3e-6, back=12e-6, outputs=None, bgood=None)
             if channel != 6 and back is not None:
                 outputs[channel] = outputs[channel] + supply * step(back)
     pd = VDD * (1 - step(1e-6, 2e-9))
+    return supply, outputs, bgood, pd
+
+
+def run(**changes):
+    supply, outputs, bgood, pd = waveforms(**changes)
     return dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd)
 
 
@@ -126,52 +131,8 @@ def test_a_value_that_is_not_a_number_fails():
         run(outputs=outputs)
 
 
-def awake_run(outputs=None, bgood=None, pd=None):
-    """A clean run that starts awake: BGOOD high from the start, down at 7.3 us, up again at 12 us."""
-    supply = supply_dip()
-    if bgood is None:
-        bgood = supply * (1 - step(7.3e-6) + step(12e-6))
-    if outputs is None:
-        outputs = np.zeros((8, TIME.size))
-        outputs[3] = bgood
-        for channel in range(8):
-            if channel != 6:
-                outputs[channel] = outputs[channel] + supply * step(12e-6)
-    pd = np.zeros_like(TIME) if pd is None else pd
-    return supply, outputs, bgood, pd
-
-
-def test_clean_awake_dip_gives_no_error_and_the_known_times():
-    supply, outputs, bgood, pd = awake_run()
-    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
-    assert figures["errors"] == 0
-    assert figures["recover_us"] == pytest.approx(12.0 - 8.95, abs=0.01)
-
-
-def test_awake_run_with_an_output_edge_before_the_dip_is_caught():
-    supply, outputs, bgood, pd = awake_run()
-    outputs[5] = outputs[5] + supply * (step(3e-6) - step(3.5e-6))
-    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
-    assert figures["errors"] == 2
-
-
-def test_awake_run_with_a_wrong_starting_bit_is_caught():
-    supply, outputs, bgood, pd = awake_run()
-    outputs[3] = np.where(TIME < 7.3e-6, 0.0, outputs[3])
-    figures = dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
-    assert figures["errors"] >= 1
-
-
-def test_awake_run_that_starts_asleep_fails():
-    supply, outputs, bgood, pd = awake_run(bgood=supply_dip() * (step(5e-6) - step(7.3e-6) + step(12e-6)))
-    with pytest.raises(MeasureError):
-        dip_errors(TIME, supply, VDD, light(), outputs, bgood, pd, awake=True)
-    with pytest.raises(MeasureError):
-        dip_errors(TIME, supply, VDD, light(), outputs, bgood, VDD * (1 - step(1e-6, 2e-9)), awake=True)
-
-
 def write_run(path):
-    supply, outputs, bgood, pd = awake_run()
+    supply, outputs, bgood, pd = waveforms()
     vectors = list(light()) + list(outputs) + [bgood, pd, supply]
     columns = []
     for vector in vectors:
