@@ -65,3 +65,15 @@ the bias rails at their levels, so some other node of the macro sat at a DC solu
 reaches, with current through it, and nothing in the run's checks looks at current. The supply testbench wakes
 the macro again (as in commit 8076158). The function and dip testbenches keep the awake start, because every
 bit is checked from the first sample, but a current figure must not come from it.
+
+## The dip wakes first again
+
+The dip testbench at ss_cold spent about two of its minutes on the operating point alone: from the awake start
+ngspice's gmin stepping and source stepping both failed, and only its transient fallback converged. With the
+windowed pacer and device bypass (flip-flop time-step note) a wake-up at 1 uA costs far less than that fallback,
+so the dip testbench now starts in power-down, as in use, and wakes at 1 us before the dip at 7 us. Its
+operating point is then the power-down one, which converges directly, and the state before the dip is one that
+a wake-up reaches. The measurement counts one BGOOD rise before the dip, as it did before the awake start. In
+`signoff sim` on the working tree before commit, eight runs at a time, the three corners gave no error, with
+BGOOD back 3.28 us (tt), 4.21 us (ss_cold) and 3.16 us (ff_hot) after the supply, in 17,179 to 18,462 time
+points and 200 s to 223 s each. The function testbench keeps the awake start.

@@ -57,21 +57,60 @@ times the time points). On the sequencer driven by a smooth 80 ns test clock in 
 1e-16 (24 edges at 20 ns), and 1 fF on every internal node of every cell or junction areas on every cell device
 (still wrong at 2 ns and 20 ns). These runs used copies of the decks outside the repository and are not kept.
 
+## Where the count is lost
+
+A second look, on the timer and sequencer alone at tt with a 130 nA starve current, a 20 ns cap and no pacer,
+saved the synchroniser, the count and the flip-flops' inner nodes. In 8 us the first synchroniser stage, whose
+D input is tied high, lost its 1 thirteen times. Each loss came in a hold phase (the master flipped with CLK
+high, or the slave with CLK low), while the ring node `n1` was crossing the switching point of the clock buffer
+and the buffer output `b1` had only begun to move. Each time the accepted step had just fallen from about 10 ns
+to under 2 ns, so a longer step had been tried and rejected there. Four more flip-flops in the same deck,
+clocked by ideal sources (one held in each phase, with D high and low), kept their states through the same run.
+So the loss needs a flip-flop on the timer's clock and a step that spans the buffer's first movement. It does not
+come from the flip-flops alone.
+
+These changes to the same run did not help: 1 fF or 3 fF on every inner node of every kit cell (the count still
+jumped about), `itl4` of 40 or 100 (the same 3,668 points and the same losses, so no step failed to converge),
+and vntol 1e-9 with abstol 1e-15 (9 losses in place of 13). A tighter truncation control (`trtol=1`) counted
+right with 7,222 points in 8 us. A looser one (`trtol=28`) with a pacer at half the period lost counts at six of
+nine combinations of corner and starve current. What keeps the count is short steps while the clock buffer
+switches. These runs used copies of the decks outside the repository.
+
 ## Fix
 
-Every whole-circuit testbench keeps the step at about 1 ns while the timer runs and lets it grow once the
-timer is parked. ngspice has one maximum step for a whole run, so the decks add `benches/lib/pacer.sp`: two
-bench capacitors driven in quadrature from the timer enable `osc_en`, which keep the truncation-error control
-at steps of about 1 ns exactly while `osc_en` is high. The pacer reads `osc_en` through a behavioural source
-and loads nothing of the macro. Once `ready` is set the step may grow to a fiftieth of the time unit (20 ns at
-1 uA, 200 ns at 100 nA). The wake-up testbench prints `clock_edges` with every run, so a lost count shows in the
-results.
+Every whole-circuit testbench that wakes the macro adds `benches/lib/pacer.sp`. Two bench capacitors driven in
+quadrature keep the truncation-error control at steps of about 0.7 ns inside a window, and the step grows
+again outside it. ngspice has one maximum step for a whole run, so this is the only way to shorten the steps
+for part of it. The pacer reads the timer enable `osc_en` and the ring node `n1` through behavioural sources and
+loads nothing of the macro. The window opens while `n1` lies within 0.2 V of 0.4 VDD, the switching point of
+the clock buffer, and stays open for about 15 ns after, so the flip-flops and the gates behind them settle in
+short steps too. It opens at full strength at once, because at 5 uA the ring node passes the window in about a
+nanosecond. Once `ready` is set the timer is parked, the window stays shut and the step may grow to a fiftieth
+of the time unit (20 ns at 1 uA, 200 ns at 100 nA).
+
+The wake-up testbench prints `clock_edges` with every run, and the rows `wakeup_clock_count` and
+`wakeup_clock_count_range` hold it to 34 at every corner and light level, so a lost count fails the run instead
+of moving its figures. The start-up and dip testbenches use the same pacer but do not count.
+
+## Why the first windowed pacer saved nothing
+
+The first pacer drove its capacitors with a current proportional to `osc_en`, so the tolerance that ngspice
+takes from their charge scaled with the drive, as did the error. Its step was the same at any drive above about
+1e-5 of full, and a window that only dimmed it changed nothing. That is why pacing only near the ring's
+switching saved only 12 % before (next section). The capacitors now carry a constant offset, so the tolerance
+stays put and the step grows as the window closes.
+
+Two windows of the first try also lost counts. A window held by a plain RC (10 ns) rose too slowly at 5 uA,
+where it is open for about a nanosecond at a time, and the wake-up at ff_hot and 5 uA counted 26 edges; the peak
+hold fixed it. A hold of 5 ns with that slow rise counted 32 there, and a window on `n1` alone held for 30 ns
+with the slow rise counted 33, so the window now opens at full strength within about 0.1 ns. A window of 0.15 V
+held for 5 ns lost counts on the timer and sequencer alone at 130 nA.
 
 ## What the pacer costs
 
-The pacer sets the cost of every wake-up: about one time point a nanosecond while the timer runs, so a wake-up
-of 15 us at 100 nA is about 15,000 points before the macro can take long steps. We tried to spend fewer points
-there, with `clock_count` at tt (`--at istarve=... --at tstop=25u --at tmax=20n --at pace=1 --at pacing=...`).
+The first pacer held the step near 0.7 ns whenever `osc_en` was high, so a wake-up at 100 nA, where the timer
+runs for 12 us to 19 us, took 23,000 to 30,000 time points. We had tried to spend fewer points with `clock_count`
+at tt (`--at istarve=... --at tstop=25u --at tmax=20n --at pace=1 --at pacing=...`):
 
 | Starving current | Pacer period | Edges | Points |
 |---|---|---|---|
@@ -81,9 +120,26 @@ there, with `clock_count` at tt (`--at istarve=... --at tstop=25u --at tmax=20n 
 | 130 nA | 48 ns | 32 | |
 | 130 nA | 96 ns | BGOOD never rises | |
 
-So the pacer period cannot grow with the clock period: the flip-flops need short steps around the timer's
-switching whatever the current. Pacing only while a ring node is between the rails (a Gaussian window on the
-ring nodes n1 and n4, 10 % of VDD wide) still counted 34 at 130 nA but saved only 12 % of the points (22,575),
-because at low current the starved ring nodes are in transit most of the period. A narrower window (5 %)
-failed. With the pacer, a looser reltol of 1e-3 also fails (154 edges at 1.03 uA, no BGOOD at 130 nA). These
-runs used a working copy of the clock_count deck with the window added, which is not kept.
+So the step inside the window cannot grow with the clock period. With the first pacer a looser reltol of 1e-3
+also failed (154 edges at 1.03 uA, no BGOOD at 130 nA).
+
+The windowed pacer keeps that step and shortens the time it is held. Between windows the step is set by the
+ring's own ramps, about 2 ns to 3 ns at 100 nA. The whole-circuit wake-ups below came from `signoff sim
+signoff/soalume.toml wakeup` on the working tree before commit, eight runs at a time; every one counted 34
+edges, and the wake-up times agree with the first pacer's within one clock period.
+
+| Wake-up run | Points, first pacer | Points, windowed pacer | Wake-up, windowed |
+|---|---|---|---|
+| ss_cold, 100 nA | 30,151 | 13,998 | 19.14 us |
+| tt, 100 nA | 23,212 | 13,229 | 14.14 us |
+| tt, 1 uA | 8,628 | 8,641 | 3.92 us |
+
+At 1 uA and above the ring switches every few tens of nanoseconds and the window is open most of the time, so
+the pacer saves little there. The decks that wake the macro (wake-up, start-up, dip and supply) also set
+ngspice's device bypass (`bypass=1`), which skips a device's evaluation while its terminal voltages stay within
+the tolerances. A copy of the wake-up deck at tt and 1 uA, run by hand, gave 3.917 us and 34 edges with and
+without it, in 30 % less run time, and the supply testbench gave 34.307 uA with it (34.31 uA without it in the
+clean-clone CI run of commit f0d5144). The function and delay
+testbenches do without it. In the function testbench the awake start reached a state with BGOOD low at three
+of nine runs with bypass, and the decision delay at ff_hot came out 0.868 us with it against 0.872 us without,
+a shift towards the limit's good side that a figure with a thin margin must not take.
