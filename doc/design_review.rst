@@ -109,8 +109,8 @@ while every other block stayed schematic. A later reading of the first landing a
      - minor
      - Planted faults were costed at 10 CPU minutes, but each reruns its row at every corner.
      - About 100 CPU minutes, 15 minutes on 8 cores.
-     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit f61e748 took 1979 s on 8 cores and about
-       196 minutes of single-thread run time, four planted faults included (2.5 minutes of it).
+     - CI wall time of each landing, in the README. Result: the clean-clone CI run of commit cf9d573 took 594 s on 8 cores and about
+       59 minutes of single-thread run time, four planted faults included (1.1 minutes of it).
    * - S1
      - serious
      - At 5 uA mean and ff_hot the 32-count could end in about 0.38 us, before three mirror time constants
@@ -139,17 +139,20 @@ while every other block stayed schematic. A later reading of the first landing a
      - Whole-circuit runs were too slow for the rows that need them: at a 2 ns step cap an 18 us run took about
        14 CPU minutes, and the 100 nA and start-up runs did not finish in 30. The cap had been set because the
        kit flip-flops miscount at longer steps, and it still lost counts (32 of 34 clocks at tt and 1 uA).
-     - The step is paced at about 1 ns only while ``osc_en`` is high and grows to a fiftieth of the time unit
-       once the timer is parked (``benches/lib/pacer.sp``). The cause of the miscount is in the flip-flop
-       time-step note. The wake-up bench prints the clock count with every run. Each figure takes the cheapest
-       faithful run: DC sweeps for the trip points, the analog section with the output gates for the decision
-       delay, the function and dip testbenches starting from the state after wake-up (awake start note), and KLU in the whole-circuit decks.
-     - ``clock_count`` at every corner and every bench's run time. Result, clean-clone CI run of commit
-       f61e748: 34 clocks in every wake-up run, 196 one-thread minutes and 1979 s of wall time for the whole CI.
-       The machine's speed moves by about two: the same benches took 136 minutes and 1203 s in the run of
-       commit 74a1483, at about 15 ms a time point, and about 35 ms a point in this one. At that speed the
-       wake-up runs at 100 nA take 13 to 18 minutes (a wake-up of 12 us to 19 us paced at 1 ns), over the
-       10-minute aim, and the CI total is over the 180-minute aim. Per-bench minutes are in the README.
+     - A bench-side pacer (``benches/lib/pacer.sp``) holds the step near 0.7 ns while the ring node that drives
+       the clock buffer is near the buffer's switching point, and lets it grow elsewhere and once the timer is
+       parked. The cause of the miscount, and why a step that spans the buffer's first movement loses a count,
+       are in the flip-flop time-step note. The rows ``wakeup_clock_count`` and ``wakeup_clock_count_range`` hold
+       every wake-up to 34 clocks. Each figure takes the cheapest faithful run: DC sweeps for the trip points,
+       the analog section with the output gates for the decision delay, the function testbench starting from
+       the state after wake-up (awake start note), KLU in the whole-circuit decks, and device bypass in the
+       decks that wake the macro.
+     - ``clock_count`` at every corner, the count rows and every bench's run time. Result, clean-clone CI run of
+       commit cf9d573: 34 clocks in every wake-up run, 59 one-thread minutes and 594 s of wall time for the
+       whole CI, longest run 3.7 minutes (the dip at ss_cold). The machine's speed moves by a factor of two to
+       three: the benches that did not change took about half their minutes of the clean-clone run of commit
+       b30d04b (142 minutes, 1383 s). On the slowest machine seen (the run of commit f61e748, 196 minutes) this
+       run would take about 160 minutes and its longest run about 10. Per-bench minutes are in the README.
    * - R12
      - serious
      - The wake latch set on a false "all rails ok" while the supply ramped: in ``soalume_bias`` alone at tt
@@ -215,7 +218,7 @@ while every other block stayed schematic. A later reading of the first landing a
      - Only PD, a missing IREF or the brown-out detector clears the latch, and the clear wins over the set. The
        boosts stay armed after the latch sets. The IREF check no longer watches VBP, which the release kicks.
      - The ``dip`` row of the project's own (VDD from the corner's supply to 1.0 V and back, PD low, light on,
-       the code changing during the dip). Result, clean-clone CI run of commit f61e748, core extracted: no wrong bit after the dip at any corner, BGOOD falls in the dip and returns 3.16 us to 4.21 us after the supply. The run now starts from the state after wake-up.
+       the code changing during the dip). Result, clean-clone CI run of commit cf9d573, core extracted: no wrong bit after the dip at any corner, BGOOD falls in the dip and returns 3.16 us to 4.21 us after the supply. The run wakes from power-down before the dip, so its operating point converges without ngspice's transient fallback (awake start note).
    * - R20
      - moderate
      - Two planted faults of the plan would not have been caught: a slip in the core's schematic is invisible
