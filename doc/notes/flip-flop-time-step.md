@@ -96,12 +96,12 @@ of moving its figures. The start-up and dip testbenches use the same pacer but d
 
 The first pacer drove its capacitors with a current proportional to `osc_en`, so the tolerance that ngspice
 takes from their charge scaled with the drive, as did the error. Its step was the same at any drive above about
-1e-5 of full, and a window that only dimmed it changed nothing. That is why pacing only near the ring's
-switching saved only 12 % before (next section). The capacitors now carry a constant offset, so the tolerance
-stays put and the step grows as the window closes.
+1e-5 of full, and a window that only dimmed it changed nothing. That is why an earlier window on the ring
+nodes `n1` and `n4` (a Gaussian 10 % of VDD wide) saved only 12 % of the points at 130 nA. The capacitors now
+carry a constant offset, so the tolerance stays put and the step grows as the window closes.
 
-Two windows of the first try also lost counts. A window held by a plain RC (10 ns) rose too slowly at 5 uA,
-where it is open for about a nanosecond at a time, and the wake-up at ff_hot and 5 uA counted 26 edges; the peak
+Some windows with the constant offset also lost counts. A window on `n1` and `n4` held by a plain RC (15 ns)
+rose too slowly at 5 uA, where it is open for about a nanosecond at a time, and the wake-up at ff_hot and 5 uA counted 26 edges; the peak
 hold fixed it. A hold of 5 ns with that slow rise counted 32 there, and a window on `n1` alone held for 30 ns
 with the slow rise counted 33, so the window now opens at full strength within about 0.1 ns. A window of 0.15 V
 held for 5 ns lost counts on the timer and sequencer alone at 130 nA.
@@ -125,14 +125,14 @@ also failed (154 edges at 1.03 uA, no BGOOD at 130 nA).
 
 The windowed pacer keeps that step and shortens the time it is held. Between windows the step is set by the
 ring's own ramps, about 2 ns to 3 ns at 100 nA. The whole-circuit wake-ups below came from `signoff sim
-signoff/soalume.toml wakeup` on the working tree before commit, eight runs at a time; every one counted 34
-edges, and the wake-up times agree with the first pacer's within one clock period.
+signoff/soalume.toml wakeup`, before and after the change. Every one counted 34 edges, and the wake-up times
+agree with the first pacer's within one clock period.
 
 | Wake-up run | Points, first pacer | Points, windowed pacer | Wake-up, windowed |
 |---|---|---|---|
 | ss_cold, 100 nA | 30,151 | 13,998 | 19.14 us |
 | tt, 100 nA | 23,212 | 13,229 | 14.14 us |
-| tt, 1 uA | 8,628 | 8,641 | 3.92 us |
+| tt, 1 uA | 8,643 | 8,641 | 3.92 us |
 
 At 1 uA and above the ring switches every few tens of nanoseconds and the window is open most of the time, so
 the pacer saves little there. The decks that wake the macro (wake-up, start-up, dip and supply) also set
