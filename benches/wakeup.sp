@@ -5,10 +5,11 @@
 
 .param imean=1u
 .param code=7
+.param iref=1u
 .param tu={1e-6*max(1, 1e-6/imean)}
 * PD falls at 1 us whatever the light, because the deck starts from its power-down operating point.
-* After BGOOD the run goes on for at least 2.4 us at 1 uA and 21 us at 100 nA (both at ss_cold, the
-* slowest wake-up), so that a late output edge shows.
+* After BGOOD the run goes on for about 2.9 us at 1 uA (ss_cold) and 22 us at 100 nA (ff_hot), the
+* slowest wake-ups, so that a late output edge shows.
 .param tpd=1u
 .param tstop={tpd + max(7u, 4*tu)}
 
@@ -17,7 +18,7 @@ rsupply supply vdd 0.5
 vpd pdsource 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2e-9} 0)
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
-xreference vdd iref iref_source iref=1u
+xreference vdd iref iref_source iref={iref}
 
 xdiodes in0 in1 in2 in3 in4 in5 in6 in7 0 diodes
 vsense0 in0 light0 0

@@ -23,12 +23,14 @@ XP1 D1 PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 
 XP2 D2 PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ defines the cascode source
 
 * delayed pin clamp
-* The pin clamp lets go about 60 ns after the gate clamp, so that a bright pin is not pulled
+* The pin clamp lets go some 60 ns after the gate clamp, so that a bright pin is not pulled
 * below VSS while the amplifier still charges GATE from VSS. PCL falls at 1/8 of the bias
-* unit, which tracks the amplifier's own charging current.
+* unit, which tracks the amplifier's own charging current. XCC holds PCL when XCS opens,
+* because the node pcs and the long channel of XCI would otherwise take half its charge at once.
 XCP PCL PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the clamp at once on PD
 XCS PCL PDB pcs VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, minimum
 XCI pcs VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/8 of the bias unit, about 60 ns to the clamp's threshold
+XCC VSS PCL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF, twice the clamp gate
 
 * wake-up pull-down on the mirror gate
 * KICK is high from wake-up until the small copy XS has charged SENSE, so XKD drains the

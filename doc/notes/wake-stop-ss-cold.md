@@ -71,3 +71,33 @@ With the three devices in `soalume_input`, `signoff sim` ran every stopping case
 
 The 1 uA wake-up at ss_cold is 70 ns later than before, because the pin is held that much longer. The
 clamp adds no static current, since its pull-up is off and its pull-down stack is off in power-down.
+
+## The stop again, with IREF at 0.8 uA
+
+With the bench reference at 0.8 uA, the datasheet's lowest IREF, the wake-up at ss_cold and 5 uA stopped again
+at 2.005 us with trouble at `in0`. A copy of that deck that saved the pin, GATE and PCL of channel 0 showed the
+delayed clamp letting go far too early. When PDB rises, XCS joins PCL to the node pcs, which sits at VSS and
+carries half the channel of the long XCI. PCL fell from 1.62 V to about 0.85 V within a nanosecond, close to
+the clamp's threshold, and the slow ramp that was meant to set the delay started from there. The pin then fell
+to -0.100 V before the common-gate device took the photocurrent. The run stopped at exactly that voltage in every
+variant. This is the sidewall junction of the kit's photodiode model crossing the forward bias where its
+capacitance formula changes (php of 0.2 V times the default fc of 0.5). The same copy with the photodiode
+junction replaced by a linear 2 pF capacitor ran through, and its pin turned round at -0.113 V.
+
+We tried these on copies of the deck outside the repository:
+
+| Change | Result |
+|---|---|
+| Device bypass off | stops at 2.005 us |
+| trtol=1 | stops at 2.005 us |
+| XCI at 1/16 of the unit (L=16) | stops at 2.075 us, since the longer XCI shares even more charge |
+| XCS and XCI swapped, switch at VSS | runs through, but PDB couples PCL up to 2.03 V, above VDD |
+| W=1 L=1.2 NMOS capacitor on PCL | runs through, pin lowest at -0.064 V |
+
+## Fix
+
+An NMOS capacitor (XCC, W=1 L=1, about 8 fF) holds PCL when XCS opens, so PCL drops only to about 1.2 V
+and then ramps down at 1/8 of the bias unit as intended. `signoff sim` of the wake-up at ss_cold, 5 uA and
+IREF 0.8 uA then ran through to its end with no stop (the figures of that run are not kept, because the bias
+and timer were being changed at the time). The figures at both ends of IREF are in the brown-out and timer
+notes and in the README.
