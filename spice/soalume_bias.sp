@@ -90,14 +90,14 @@ XCLOKN okn pdb_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.
 * so it tracks the supply that the PMOS diodes of the bias need. Its pull-down
 * is a share of IREF plus a stack with its gate on VDD, which wins at any
 * supply below the PMOS threshold, with or without IREF. Once the supply is
-* good a second, weaker sense path is added for about 70 mV of hysteresis.
-XBOS bos pda_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down
-XBO1 bod VSS bos VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, trips near 1.4 V at tt and 1.5 V at ss_cold
+* good a second, weaker sense path is added for 35 mV to 50 mV of hysteresis.
+XBOS bos pda_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down
+XBO1 bod VSS bos VDD sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, wide for little overdrive, rising trip at most 1.44 V with slow PMOS at -40 C
 XBOH1 boh1 bod_b bos VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis switch
-XBOH2 boh2 VSS boh1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis path, three in series
-XBOH3 boh3 VSS boh2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-XBOH4 bod VSS boh3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-XBON bod VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/4 of IREF, sets the trip with little temperature drift
+XBOH2 boh2 VSS boh1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hysteresis path, three in series
+XBOH3 boh3 VSS boh2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series unit
+XBOH4 bod VSS boh3 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series unit
+XBON bod VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/2 of IREF, fast enough to clear in a 0.5 us dip
 XBOD1 bod VDD bod1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eight in series, wins below the PMOS threshold
 XBOD2 bod1 VDD bod2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series unit
 XBOD3 bod2 VDD bod3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series unit

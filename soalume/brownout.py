@@ -1,0 +1,89 @@
+"""Brown-out trips against the lowest supply at which the bits and the bias rails still hold.
+
+Reads brownout.dat from the brown-out testbench, a slow ramp of the supply from the corner's supply down and
+back, and prints the figures. Run as `python3 -m soalume.brownout` in SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from .measure import MeasureError, check_log, crossings, read_wrdata
+
+NAMES = ["time", "vdd", "wrong", "brownout", "okp", "okpc", "vbnc"]
+RAILS = ["okp", "okpc"]
+
+# VBNC biases cascode gates, so its level is judged as a voltage, and the other rails by their own detectors
+VBNC_DROP = 0.05
+
+
+def _first_drop(vdd, flag):
+    """Supply at the first point of a falling sweep where flag passes 0.5 upwards, or None."""
+    above = np.nonzero(flag > 0.5)[0]
+    if above.size == 0:
+        return None
+    index = int(above[0])
+    if index == 0:
+        raise MeasureError("the flag is already set at the top of the sweep")
+    v0, v1 = vdd[index - 1], vdd[index]
+    f0, f1 = flag[index - 1], flag[index]
+    return float(v0 + (0.5 - f0) * (v1 - v0) / (f1 - f0))
+
+
+def figures(data):
+    vdd = data["vdd"]
+    bottom = int(np.argmin(vdd))
+    if bottom in (0, vdd.size - 1):
+        raise MeasureError("the supply does not fall and rise back")
+    down = slice(0, bottom + 1)
+    up = slice(bottom, vdd.size)
+    low = float(vdd[bottom])
+
+    # the detector's flag is high on a brown-out
+    brownout = data["brownout"] - 0.5 * vdd
+    if brownout[0] >= 0 or brownout[-1] >= 0:
+        raise MeasureError("the brown-out flag is set at the corner's supply")
+    if brownout[bottom] <= 0:
+        raise MeasureError("the brown-out flag is clear at the bottom of the ramp")
+    falls = crossings(-vdd[down], brownout[down], 0.0, 1)
+    rises = crossings(vdd[up], brownout[up], 0.0, -1)
+    if falls.size != 1 or rises.size != 1:
+        raise MeasureError(f"the brown-out flag sets {falls.size} and clears {rises.size} times, not once each")
+    falling, rising = float(-falls[0]), float(rises[0])
+
+    fall = {name: values[down] for name, values in data.items()}
+    if fall["wrong"][0] > 0.5:
+        raise MeasureError("a bit is wrong at the corner's supply")
+    lowest = _first_drop(fall["vdd"], fall["wrong"])
+    lowest = low if lowest is None else lowest
+
+    lost = []
+    for rail in RAILS:
+        drop = _first_drop(fall["vdd"], (fall[rail] < 0.5 * fall["vdd"]).astype(float))
+        lost.append(low if drop is None else drop)
+    drop = _first_drop(fall["vdd"], (fall["vbnc"] < fall["vbnc"][0] - VBNC_DROP).astype(float))
+    lost.append(low if drop is None else drop)
+    rails = max(lost)
+
+    return {"rising_v": rising, "falling_v": falling, "hysteresis_mv": (rising - falling) * 1e3,
+            "lowest_good_v": lowest, "rails_lost_v": rails,
+            "bits_margin_mv": (falling - lowest) * 1e3, "rails_margin_mv": (falling - rails) * 1e3}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            check_log(handle.read(), "run.log")
+        values = figures(read_wrdata(os.path.join(folder, "brownout.dat"), NAMES))
+    except (MeasureError, OSError) as error:
+        print(f"soalume.brownout: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ The defaults make every race fail safe. They come from a bias of their own that 
 
 ## Brown-out detector
 
-A separate detector watches VDD. Its sense device is a pfet_01v8 (W=1 L=10) with its gate on VSS, racing a quarter of IREF and a stack of eight nfet_01v8 (W=0.5 L=20) with their gates on VDD. The PMOS turns on near its threshold, so the trip follows the supply that the PMOS diodes of the bias need. Below the PMOS threshold the NMOS stack wins, with or without IREF. Once the supply is good a weak second sense path is switched in for hysteresis, and the node drives an inverter with an lvt PMOS, so that it still switches at 1.2 V at ss_cold.
+A separate detector watches VDD. Its sense device is a pfet_01v8 (W=4 L=10) with its gate on VSS, racing half of IREF and a stack of eight nfet_01v8 (W=0.5 L=20) with their gates on VDD. The PMOS turns on near its threshold, so the trip follows the supply that the PMOS diodes of the bias need. Below the PMOS threshold the NMOS stack wins, with or without IREF. Once the supply is good a weak second sense path is switched in for hysteresis, and the node drives an inverter with an lvt PMOS, so that it still switches at 1.2 V at ss_cold.
 
 ## Wake latch and filter
 
@@ -41,18 +41,18 @@ From `benches/bias.sp`, schematic, one run at each corner. The loads are 0.6 pF 
 | VDD − VBPC | 0.971 V | 1.099 V | 0.827 V |
 | VBNC | 1.216 V | 1.360 V | 1.058 V |
 | IFLOOR | 25.8 nA | 22.2 nA | 29.2 nA |
-| Supply current, awake (IREF not included) | 5.34 uA | 5.03 uA | 5.61 uA |
-| PD falling to BIAS_OK high | 0.88 us | 1.04 us | 0.78 us |
-| Power-down supply current, IREF fed | 0.087 nA | 0.070 nA | 1.12 nA |
-| BIAS_OK peak with IREF open, PD low | 1.2 uV | 1.1 uV | 0.9 uV |
-| Brown-out trip, supply rising | 1.41 V | 1.51 V | 1.29 V |
-| Brown-out trip, supply falling | 1.26 V | 1.37 V | 1.13 V |
-| Supply at BIAS_OK high on the 10 us ramp | 1.44 V | 1.55 V | 1.31 V |
-| Supply at BIAS_OK low in the dip | 1.06 V | 1.18 V | 1.00 V |
+| Supply current, awake (IREF not included) | 5.67 uA | 5.39 uA | 5.91 uA |
+| PD falling to BIAS_OK high | 0.90 us | 1.05 us | 0.80 us |
+| Power-down supply current, IREF fed | 0.087 nA | 0.070 nA | 1.13 nA |
+| BIAS_OK peak with IREF open, PD low | 0.90 uV | 1.9 uV | 0.92 uV |
+| Brown-out trip, supply rising | 1.31 V | 1.41 V | 1.20 V |
+| Brown-out trip, supply falling | 1.21 V | 1.31 V | 1.08 V |
+| Supply at BIAS_OK high on the 10 us ramp | 1.38 V | 1.49 V | 1.25 V |
+| Supply at BIAS_OK low in the dip | 1.00 V | 1.13 V | 1.00 V |
 
-The awake supply current is about 0.8 uA above the first version. The brown-out detector takes most of it, because its NMOS stack carries up to 0.47 uA at ff_hot. The filter and the slower detectors add 0.15 us to the wake-up at tt and 0.18 us at ss_cold.
+The awake supply current is about 1.1 uA above the first version. The brown-out detector takes most of it, because its NMOS stack carries up to 0.47 uA at ff_hot. The filter and the slower detectors add 0.15 us to the wake-up at tt and 0.18 us at ss_cold.
 
-At ff_hot the dip reaches 1.0 V before BIAS_OK falls, about 50 ns later, because the node falls slowly near the trip. The static trip there is about 1.05 V to 1.13 V, so a dip that stops above 1.1 V may not clear BGOOD at ff_hot. At ss_cold the rising trip leaves 0.11 V to the corner's supply of 1.62 V.
+The sense device is W=4 L=10 against half of IREF, twice the width and current of the first version, so its trips sit about 0.1 V lower and it clears about 50 ns sooner in a fast dip. At tt and ff_hot the dip reaches 1.0 V before BIAS_OK falls, and BIAS_OK falls during the 1 us at the bottom. The falling trip at ff_hot on the slow triangle is 1.08 V, so a dip that stops above about 1.05 V may not clear BGOOD there. At ss_cold the rising trip leaves 0.21 V to the corner's supply of 1.62 V, and the brown-out note gives the trips at the skewed corners and both ends of IREF, where the highest is 1.44 V.
 
 After a wake-up and a return to power-down, the bias draws 15 nA to 20 nA for some microseconds while the default stack recharges to VDD. At ff_hot it is back to 1.1 nA 20 us after PD rises. The power-down testbench starts in power-down and does not see it.
 
