@@ -28,5 +28,13 @@ source follow.cir
 dc vsweep 0 2 1m
 let ratio = 8*i(vsense0)/(i(vsense0)+7*imean)
 wrdata trip.dat ratio v(cmp0) v(bias_ok)
+
+* Newton can leave a branch some points before its fold without failing to converge, which shortens the
+* loop. A second sweep on points half a step away seldom does so at the same place, and the post takes the
+* wider loop of the two.
+dc vsweep 0.0005 1.9995 1m
+let ratio = 8*i(vsense0)/(i(vsense0)+7*imean)
+set appendwrite
+wrdata trip.dat ratio v(cmp0) v(bias_ok)
 .endc
 .end

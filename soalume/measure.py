@@ -84,17 +84,25 @@ def trip_ratio(sweep, ratio, output, threshold):
 
 
 def sweep_trips(path, vdd, output="cmp0", awake="bias_ok"):
-    """Trips of one DC sweep up and back down, written by wrdata as ratio, output and the awake flag.
+    """Trips of DC sweeps up and back down, written by wrdata as ratio, output and the awake flag.
 
     A sweep that loses its branch reads no hysteresis, so the rising trip must lie above the falling one.
+    The file may hold several sweeps of the same loop on different points, one after the other. A sweep can
+    leave its branch before the fold but never after it, so the latest rising and the earliest falling trip
+    of the sweeps are taken.
     """
     data = read_wrdata(path, ["sweep", "ratio", output] + ([awake] if awake else []))
     if awake and np.any(data[awake] < 0.5 * vdd):
         raise MeasureError(f"{path}: {awake} is low at some point of the sweep")
-    trips = trip_ratio(data["sweep"], data["ratio"], data[output], 0.5 * vdd)
-    if not trips.rising > trips.falling:
-        raise MeasureError(f"{path}: the rising trip does not lie above the falling one")
-    return trips
+    starts = np.concatenate([[0], np.nonzero(np.diff(data["sweep"]) < 0)[0] + 1, [data["sweep"].size]])
+    each = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        part = slice(start, stop)
+        trips = trip_ratio(data["sweep"][part], data["ratio"][part], data[output][part], 0.5 * vdd)
+        if not trips.rising > trips.falling:
+            raise MeasureError(f"{path}: the rising trip does not lie above the falling one")
+        each.append(trips)
+    return Trips(rising=max(trips.rising for trips in each), falling=min(trips.falling for trips in each))
 
 
 def check_log(text, name="the log"):

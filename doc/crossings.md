@@ -59,16 +59,23 @@ although the falling brown-out trip from the slow triangle is 1.12 V to 1.14 V t
 down. At -40 C the rising trip is 1.51 V to 1.57 V, 0.05 V to 0.11 V below the
 lowest supply of 1.62 V.
 
+These bias figures are from the brown-out detector with its sense device at W=1. It is now W=2 L=10, and the
+configuration `signoff/soalume_brownout.toml` holds its trips at tt, ss, ff, sf and fs, -40 C and 105 C, both
+ends of IREF and with mismatch (brown-out note). The table above was not rerun.
+
 ## Mismatch at the extreme corners
 
-The 30-sample mismatch testbench was run once at ss_cold and once at ff_hot as well (`signoff sim
-signoff/soalume.toml mismatch --corner ss_cold,ff_hot --samples 30`, schematic, DC trip).
+The 30-sample mismatch testbench was first run once at ss_cold and once at ff_hot (`signoff sim
+signoff/soalume.toml mismatch --corner ss_cold,ff_hot --samples 30`, schematic, DC trip), on a tree that no
+commit holds, so its draws cannot be rebuilt.
 
 | Corner | Trip ratio sigma | Limit | Hysteresis over the samples |
 |---|---|---|---|
 | ss_cold | 1.69 % | 2.5 % | 0.51 % to 0.62 % |
 | ff_hot | 1.14 % | 2.5 % | 0.32 % to 0.65 % |
 
-One ff_hot sample's hysteresis falls to 0.32 %, below the 0.5 % that the hysteresis row asks of the mismatch-free
-circuit. That row is judged without mismatch, so this is not a missed row, but the margin over the rms noise at
-node C (about 0.1 % of the mean, from the core noise testbench) is three times there, not four.
+The same command on commit d9335bb, with the testbench's single sweep, gave 1.79 % and 0.507 % to 0.643 % at
+ss_cold and 1.21 % and 0.576 % to 0.660 % at ff_hot. The 0.32 % sample was a DC sweep that left its branch of
+the loop before the fold, not a circuit effect (hysteresis over mismatch note). The mismatch testbench now
+sweeps twice, and the rows `hysteresis_samples`, `hysteresis_samples_corners` and `mismatch_sigma_corners`
+judge every sample at the three corners in CI.
