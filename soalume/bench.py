@@ -83,12 +83,17 @@ def clock():
             "late_edges": count_edges(data["time"], data["bgood"], 0.5 * vdd, start=ready[0] + 1e-12)}
 
 
-def trip():
-    vdd = _vdd()
+def run_log():
+    """Every deck's run must have solved its operating point, not fallen back to a transient."""
     try:
         check_log(open(_path("run.log")).read(), "run.log")
     except OSError as error:
         raise MeasureError(f"cannot read run.log: {error.strerror}") from None
+    return {}
+
+
+def trip():
+    vdd = _vdd()
     trips = sweep_trips(_path("trip.dat"), vdd)
     return {"trip_up": trips.rising, "trip_down": trips.falling,
             "trip_pct": (trips.centre - 1.0) * 100.0,
@@ -124,16 +129,48 @@ def stability():
     return figures
 
 
+def abort():
+    """A wake-up cut short by PD in a high phase of CLK: how fast the timer parks and what the supply draws after."""
+    vdd = _vdd()
+    data = read_wrdata(_path("abort.dat"), ["time", "pd", "clk", "bias_ok", "bgood", "isupply", "iref"])
+    time = data["time"]
+    falls, rises = crossings(time, data["pd"], 0.5 * vdd, -1), crossings(time, data["pd"], 0.5 * vdd, 1)
+    release = crossings(time, data["bias_ok"], 0.5 * vdd, 1)
+    if falls.size != 1 or rises.size != 1 or rises[0] < falls[0] or release.size == 0 or release[0] > rises[0]:
+        raise MeasureError("the run needs PD to fall, BIAS_OK to rise, then PD to rise once")
+    stop = rises[0]
+    clock_rises = crossings(time, data["clk"], 0.5 * vdd, 1)
+    counted = clock_rises[(clock_rises > release[0]) & (clock_rises < stop)]
+    if counted.size < 2:
+        raise MeasureError("PD rose before the count had begun")
+    if np.interp(stop, time, data["clk"]) < 0.5 * vdd:
+        raise MeasureError("PD rose in a low phase of CLK")
+    if data["bgood"].max() > 0.5 * vdd:
+        raise MeasureError("BGOOD rose in a wake-up that was cut short")
+    clock_falls = crossings(time, data["clk"], 0.5 * vdd, -1)
+    parked = clock_falls[clock_falls > stop]
+    if parked.size == 0:
+        raise MeasureError("CLK never fell after PD rose")
+    settled = time >= stop + 0.5e-6
+    if time[-1] < stop + 2.5e-6:
+        raise MeasureError("the run ends less than 2.5 us after PD rose")
+    supply = data["iref"] - data["isupply"]
+    return {"clocks_before_pd": counted.size, "park_ns": (parked[0] - stop) * 1e9,
+            "idd_after_ua": float(supply[settled].max()) * 1e6,
+            "late_clock_edges": int((clock_rises > stop).sum())}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kinds = {"function": lambda: function(settle=0.0, awake=True), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
-             "clock": clock, "stability": stability,
+             "clock": clock, "stability": stability, "log": run_log, "abort": abort,
              "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd())}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2
     try:
+        run_log()
         figures = kinds[argv[0]]()
     except MeasureError as error:
         print(f"soalume.bench {argv[0]}: {error}", file=sys.stderr)

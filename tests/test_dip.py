@@ -142,6 +142,7 @@ def write_run(path):
 
 def test_main_reads_a_good_file(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "dip.dat")
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert bench.main(["dip"]) == 0
@@ -177,4 +178,19 @@ def test_main_fails_without_the_supply_setting(tmp_path, monkeypatch):
     write_run(tmp_path / "dip.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert bench.main(["dip"]) == 1
+
+
+def test_main_fails_after_a_transient_operating_point(tmp_path, monkeypatch):
+    write_run(tmp_path / "dip.dat")
+    (tmp_path / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bench.main(["dip"]) == 1
+
+
+def test_main_fails_without_its_log(tmp_path, monkeypatch):
+    write_run(tmp_path / "dip.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert bench.main(["dip"]) == 1

@@ -318,6 +318,17 @@ def test_bench_trip_fails_without_its_log(tmp_path, monkeypatch):
     assert bench.main(["trip"]) == 1
 
 
+def test_bench_log_passes_a_solved_operating_point(tmp_path, monkeypatch, capsys):
+    trip_run(tmp_path, monkeypatch)
+    assert bench.main(["log"]) == 0
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_log_fails_after_a_transient_operating_point(tmp_path, monkeypatch):
+    trip_run(tmp_path, monkeypatch, log="Transient op started\nTransient op finished successfully\n")
+    assert bench.main(["log"]) == 1
+
+
 def test_bench_trip_fails_while_asleep(tmp_path, monkeypatch):
     ratio, output = dc_sweep(1.006, 1.0)
     awake = np.full(ratio.size, VDD)
