@@ -1,11 +1,11 @@
 * Soalume timer and sequencer: clock edges counted from the release to BGOOD
 * The timer is starved by a sink that turns off as its node reaches VSS, like the
-* core's mirror output. tmax sets the simulator's largest time step, and pace=1
-* adds the step pacer of the whole-circuit testbenches with its period pacing.
+* core's mirror output. tmax sets the simulator's largest time step, and the step
+* pacer of the whole-circuit testbenches runs with its period pacing unless pace=0.
 .include benches/lib/fixture.sp
 .include benches/lib/pacer.sp
 .param tmax=1n
-.param pace=0
+.param pace=1
 .param istarve=1.03u
 .param pacing=12n
 .param tstop=6u
@@ -13,7 +13,7 @@
 vsupply vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 vbiasok bias_ok 0 pwl(0 0 0.7u 0 0.702u {vdd})
-xtimer vdd 0 starve osc_en clk soalume_timer
+xtimer vdd 0 starve osc_en bias_ok clk soalume_timer
 bstarve starve 0 i = istarve*tanh(max(v(starve), 0)/0.05)
 cwire clk 0 15f
 

@@ -1,6 +1,6 @@
 * soalume_sequencer development bench, generated transistor netlist
 * The clock starts at 1 us with an 80 ns period, so the synchroniser fills
-* on edges 1 and 2 and ready is expected on edge 34.
+* on edges 1 and 2 and ready is expected on edge 28.
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1u 0.2n 0.2n 40n 80n)
 vpd pd 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0)
@@ -27,8 +27,8 @@ run
 let half = v(vdd)[0]/2
 meas tran t_ready when v(bgood)=$&half rise=1
 meas tran t_oscoff when v(osc_en)=$&half fall=1
-meas tran osc_before max v(osc_en) from=1.0u to=3.5u
-meas tran early_max max v(out0) from=0 to=3.6u
+meas tran osc_before max v(osc_en) from=1.0u to=3.0u
+meas tran early_max max v(out0) from=0 to=3.1u
 meas tran pd_drop when v(bgood)=$&half fall=1
 meas tran out0_drop when v(out0)=$&half fall=1
 let ready_edge = floor((t_ready - 1u)/80n) + 1

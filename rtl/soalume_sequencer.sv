@@ -1,7 +1,7 @@
 // Wake-up sequencer. While pd is high or bias_ok is low every register is
 // cleared asynchronously, so out and bgood drop together at once. When the
 // clear lifts, a two-stage synchroniser on clk releases a 5-bit counter, and
-// after 32 further clock edges `ready` opens the outputs and stops the timer.
+// after 26 further clock edges `ready` opens the outputs and stops the timer.
 module soalume_sequencer (
     input  logic       clk,
     input  logic       pd,
@@ -32,7 +32,7 @@ module soalume_sequencer (
             ready <= 1'b0;
         end else if (sync[1] && !ready) begin
             count <= count + 5'd1;
-            if (count == 5'd31) ready <= 1'b1;
+            if (count == 5'd25) ready <= 1'b1;
         end
     end
 

@@ -12,7 +12,7 @@ module soalume_sequencer_tb;
     soalume_sequencer dut (.*);
 
     // Reference model: edges seen since the clear last lifted. The first two
-    // fill the synchroniser and the next 32 are counted.
+    // fill the synchroniser and the next 26 are counted.
     int edges = 0;
     int failures = 0;
     int checks = 0;
@@ -20,9 +20,9 @@ module soalume_sequencer_tb;
 
     always @(posedge clk or posedge pd or negedge bias_ok)
         if (pd || !bias_ok) edges <= 0;
-        else if (edges < 34) edges <= edges + 1;
+        else if (edges < 28) edges <= edges + 1;
 
-    assign model_ready = !pd && bias_ok && edges >= 34;
+    assign model_ready = !pd && bias_ok && edges >= 28;
 
     task automatic check(string where);
         logic [7:0] want_out;
@@ -54,9 +54,9 @@ module soalume_sequencer_tb;
     initial begin
         cycles(3);
 
-        // plain wake-up, ready on the 34th edge
+        // plain wake-up, ready on the 28th edge
         wake(2);
-        cycles(33);
+        cycles(27);
         if (bgood !== 1'b0) begin failures++; $display("FAIL ready early"); end
         cycles(1);
         if (bgood !== 1'b1) begin failures++; $display("FAIL ready late"); end
@@ -81,7 +81,7 @@ module soalume_sequencer_tb;
         #1 pd = 1; #0.01 check("pd mid-count");
         cycles(1);
         pd = 0;
-        cycles(34);
+        cycles(28);
         if (bgood !== 1'b1) begin failures++; $display("FAIL no ready after mid-count pd"); end
 
         // bias_ok drop after ready, then mid-count

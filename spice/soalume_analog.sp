@@ -17,7 +17,7 @@ xchannel7 VDD VSS IN7 SUM MT7 HREF CMP7 VBP VBPC VBN VBNC PDA PDB soalume_channe
 xcore VDD VSS SUM MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 HREF starve VBNC
 + TRIM0 TRIM1 TRIM2 TRIM3 PDA soalume_core
 
-xtimer VDD VSS starve EN CLK soalume_timer
+xtimer VDD VSS starve EN BIAS_OK CLK soalume_timer
 
 * Estimated wire loads, to be replaced by extraction once the macro is drawn. SUM and the bias rails
 * run past all eight channels (about 400 um of metal 2 at 0.1 fF/um); the rest are short.

@@ -60,7 +60,7 @@ Each delay runs from the channel's current step to the OUT3 edge of the same sen
 |---|---|---|---|---|---|
 | wakeup | signoff/soalume.toml | tt | imean = 1u | soalume_core extracted (capacitance only), other blocks schematic | 5.0 |
 
-Times are from the fall of PD. The timer gave 34 rising clock edges between BIAS_OK and BGOOD.
+Times are from the fall of PD. The timer gave 34 rising clock edges between BIAS_OK and BGOOD. This plot was drawn before the count became 26 (28 edges) and before the timer was matched, and was not redrawn.
 
 | Event | Time after PD falls (us) |
 |---|---|

@@ -8,7 +8,7 @@ The sequencer holds every register cleared while PD is high or bias_ok is low. W
 | count | 5 | clear | wake-up count, runs while sync[1] is high and ready is low |
 | ready | 1 | clear | set on the clock edge where count is 31 |
 
-Counting from the lifting of the clear, ready rises on the 34th clock edge (2 for the synchroniser, 32 counted).
+Counting from the lifting of the clear, ready rises on the 28th clock edge (2 for the synchroniser, 26 counted). The count was 32 until the timer was matched over mismatch (timer matching note).
 
 ## Build and checks
 
@@ -28,4 +28,4 @@ The synthesis script reads the Liberty file as a library first, so that Yosys kn
 
 ## Transistor bench
 
-`benches/sequencer.sp` runs the generated netlist with an 80 ns clock from 1 us, PD falling at 0.5 us, bias_ok rising at 0.7 us and cmp = 0xA5. At tt, ss_cold and ff_hot ready rises on edge 34, OUT reads 165 (0xA5) after ready and stays low before it, and `osc_en` falls with ready. When PD rises, OUT0 follows BGOOD down within 0.2 ns, and BGOOD and `osc_en` stay low in power-down and after bias_ok falls.
+`benches/sequencer.sp` runs the generated netlist with an 80 ns clock from 1 us, PD falling at 0.5 us, bias_ok rising at 0.7 us and cmp = 0xA5. At tt, ss_cold and ff_hot ready rises on edge 28, OUT reads 165 (0xA5) after ready and stays low before it, and `osc_en` falls with ready. When PD rises, OUT0 follows BGOOD down within 0.2 ns, and BGOOD and `osc_en` stay low in power-down and after bias_ok falls.

@@ -1,7 +1,7 @@
 # Sequencer miscounted on transistors
 
 In the first whole-circuit runs BGOOD rose after 11 timer clocks in one testbench and not at all after 84 in
-another, while the sequencer alone, clocked by an ideal source, set `ready` on edge 34 as designed. Saving the
+another, while the sequencer alone, clocked by an ideal source, set `ready` on edge 34 as designed (the count of that time). Saving the
 counter bits showed them jumping from 0 to 7 and then to 5 on single clock edges, with the flip-flop outputs
 switching within the time step in which CLK left VSS.
 

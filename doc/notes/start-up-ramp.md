@@ -4,7 +4,7 @@ On a ramp with PD low nothing may wake before the supply can bias the macro. The
 clear by the brown-out detector until the supply reaches about 1.4 V (1.5 V at ss_cold, 1.3 V at ff_hot on a
 10 us ramp), and every rail detector reads not-ok until its rail carries current, so the latch can only set
 after the brown-out detector, IREF and all three rails agree for about 0.2 us. From there the wake-up is the
-ordinary one, and BGOOD follows the 34 clock edges of the count.
+ordinary one, and BGOOD follows the 34 clock edges of the count (28 since the count became 26, timer matching note).
 
 Below the threshold of the regular PMOS (about 0.9 V at tt and 1.05 V at ss_cold) the macro cannot hold any node
 firmly. BIAS_OK and the latch are cleared as soon as the devices conduct, because the brown-out node is pulled

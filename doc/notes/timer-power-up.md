@@ -87,3 +87,10 @@ At ss_cold the run took 87 time points between 6 us and 7 us, where it had spent
 
 The startup row at ff_hot, the 1 ms ramp and the other whole-circuit benches (wake-up, power-down, supply dip)
 were not run with this timer.
+
+## With the matched timer
+
+The timer's mirrors were later rebuilt from units (the note Timer matching and the wake-up count), and a kill on
+BIAS_OK was added. The latch node gained the kill's pull-down, and the default and the clock NOR are unchanged. `signoff sim signoff/soalume.toml
+startup --corner ss_cold` with that timer gave 0 errors in 8 checks, on the schematic, with the bias as it stood
+in the working tree at the time (1.8 minutes). The ramp of the timer alone and the other corners were not rerun.
