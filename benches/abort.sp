@@ -16,13 +16,13 @@ vrefsupply refsupply 0 {vdd}
 xreference refsupply irefsource iref_source iref=1u
 viref irefsource iref 0
 
-* Arm about 1.5 us after BIAS_OK, then raise PD as CLK next rises through 80 % of the
-* supply, so that PD comes at the start of a high phase, the longest one left to park from.
-* The kill node holds itself high once set.
+* Arm about 1.5 us after BIAS_OK, then raise PD at the first moment that CLK is above 80 % of
+* the supply, mostly at the start of a high phase, the longest one left to park from. The arming
+* is sharp, so that PD rises within a few ns, and the kill node holds itself high once set.
 barmin armin 0 v = v(xdut.bias_ok)
 rarm armin armed 2.2Meg
 carm armed 0 1p
-bkill 0 kill i = 1m * (1 - (1 - 1/(1 + exp(-(v(armed) - 0.5*{vdd})/0.02)) / (1 + exp(-(v(xdut.clk) - 0.8*{vdd})/0.02)))
+bkill 0 kill i = 1m * (1 - (1 - 1/(1 + exp(-(v(armed) - 0.5*{vdd})/0.001)) / (1 + exp(-(v(xdut.clk) - 0.8*{vdd})/0.02)))
 + / (1 + exp((v(kill) - 0.5*{vdd})/0.02))) / (1 + exp((v(kill) - 0.95*{vdd})/0.01))
 ckill kill 0 1p
 rkill kill 0 10Meg

@@ -1,7 +1,7 @@
-* Soalume function testbench: 1, 4 and 7 of 8 channels lit, from the state after wake-up
+* Soalume function testbench: 1, 4 and 7 of 8 channels lit, after a wake-up from power-down
 .include benches/lib/fixture.sp
 .include spice/soalume_top.sp
-.include benches/lib/awake.sp
+.include benches/lib/pacer.sp
 
 .param imean=1u
 .param code=7
@@ -13,11 +13,9 @@
 * supply and logic pins
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-* The run starts awake, with PD low and BGOOD high at its operating point. Waking up costs
-* about 85 % of the time points of a run that starts in power-down, because the timer's count
-* needs nanosecond steps, and the wake-up with its bits belongs to the wake-up testbench,
-* which runs at the same corners and light levels. The first code lasts until 6 tu.
-vpd pdsource 0 0
+* PD falls at 1 us, so the run starts from its power-down operating point and wakes as the
+* wake-up testbench does. BGOOD rises within the first code, which lasts until 6 tu.
+vpd pdsource 0 pwl(0 {vdd} 1u {vdd} {1u+2e-9} 0)
 rpd pdsource pd 1k
 xtrim trim0 trim1 trim2 trim3 trim_drive code={code}
 xreference vdd iref iref_source iref=1u
@@ -106,7 +104,9 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 iref pd trim0 trim1 trim2 trim3
 vloads loadsupply 0 {vdd}
 xloads out0 out1 out2 out3 out4 out5 out6 out7 bgood loadsupply 0 loads
 
-.options method=gear klu
+xpacer xdut.osc_en xdut.xanalog.xtimer.n1 step_pacer
+
+.options method=gear klu bypass=1
 .tran 2n {18*tu} 0 {tu/50}
 
 .control

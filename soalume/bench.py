@@ -35,9 +35,9 @@ def _traces(name):
     return data, currents, outputs
 
 
-def function(settle, name="function.dat", awake=False):
+def function(settle, name="function.dat"):
     data, currents, outputs = _traces(name)
-    errors, checks = bit_errors(data["time"], currents, outputs, data["bgood"], _vdd(), settle, awake=awake)
+    errors, checks = bit_errors(data["time"], currents, outputs, data["bgood"], _vdd(), settle)
     if checks == 0:
         raise MeasureError("no code was checked after BGOOD")
     return {"errors": errors, "checks": checks}
@@ -162,7 +162,7 @@ def abort():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = {"function": lambda: function(settle=0.0, awake=True), "wakeup": lambda: wakeup(settle=0.0),
+    kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
              "clock": clock, "stability": stability, "log": run_log, "abort": abort,
              "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd())}

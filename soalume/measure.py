@@ -208,7 +208,7 @@ def _edge_times(time, signal, level):
     return np.sort(np.concatenate([crossings(time, signal, level, 1), crossings(time, signal, level, -1)]))
 
 
-def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=5e-9, awake=False):
+def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=5e-9):
     """Wrong bits and false edges of the outputs against the ideal mean comparison.
 
     Every output stays low until BGOOD rises. BGOOD opens the outputs, so in the stretch of constant light
@@ -217,9 +217,6 @@ def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=5e-9, awake=Fa
     bit changed. A stretch that lasts settle after BGOOD is checked at its end. Returns (errors, checks).
     The default guard is half the 10 ns clock period, because BGOOD and the output gates follow the same
     flip-flop and their edges lie a gate delay or two apart.
-
-    With awake set the run starts from the state after wake-up. BGOOD must then be high at the first
-    sample and stay high, every output must already hold its bit, and each later stretch is judged as above.
     """
     time, bgood = _checked(time, bgood)
     currents = np.asarray(currents, dtype=float)
@@ -231,27 +228,17 @@ def bit_errors(time, currents, outputs, bgood, vdd, settle, guard=5e-9, awake=Fa
     rises = crossings(time, bgood, half, 1)
     falls = crossings(time, bgood, half, -1)
     edges = [_edge_times(time, outputs[channel], half) for channel in range(channels)]
-    if awake:
-        if bgood[0] <= half:
-            raise MeasureError("the run was to start awake, but BGOOD is low at its start")
-        ready = time[0]
-        errors = rises.size + falls.size
-    else:
-        if rises.size == 0:
-            return channels, channels
-        ready = rises[0]
-        errors = rises.size - 1 + falls.size
-        errors += sum(int(np.sum(times < ready - guard)) for times in edges)
+    if rises.size == 0:
+        return channels, channels
+    ready = rises[0]
+    errors = rises.size - 1 + falls.size
+    errors += sum(int(np.sum(times < ready - guard)) for times in edges)
 
     intervals = stable_intervals(time, currents)
     if not intervals:
         raise MeasureError("the light never holds still")
     checks = 0
     previous = None
-    if awake:
-        first = currents[:, np.searchsorted(time, 0.5 * sum(intervals[0]))]
-        previous = outputs[:, 0] > half
-        errors += int(np.sum(previous != (first > first.mean())))
     for index, (start, end) in enumerate(intervals):
         opening = time[0] if index == 0 else start
         closing = intervals[index + 1][0] if index + 1 < len(intervals) else np.inf

@@ -188,54 +188,6 @@ def test_bit_errors_without_bgood_fails_every_bit():
     assert errors == 8
 
 
-def awake_run(wrong_start=None, bgood_drop=False):
-    time = np.linspace(0, 12e-6, 12001)
-    codes = [(0.0, [1.2, 0.8] * 4), (6e-6, [0.8] * 7 + [2.4])]
-    currents = np.zeros((8, time.size))
-    outputs = np.zeros((8, time.size))
-    for start, levels in codes:
-        expected = np.array(levels) > np.mean(levels)
-        for channel, level in enumerate(levels):
-            currents[channel] = np.where(time >= start, level * 1e-6, currents[channel])
-            delay = 0.0 if start == 0.0 else 0.5e-6
-            outputs[channel] = np.where(time >= start + delay, VDD * expected[channel], outputs[channel])
-    if wrong_start is not None:
-        outputs[wrong_start] = np.where(time < 1e-6, VDD - outputs[wrong_start], outputs[wrong_start])
-    bgood = np.full_like(time, VDD)
-    if bgood_drop:
-        bgood = np.where((time > 8e-6) & (time < 8.5e-6), 0.0, bgood)
-    return time, currents, outputs, bgood
-
-
-def test_bit_errors_awake_clean_run():
-    errors, checks = bit_errors(*awake_run(), VDD, settle=1e-6, awake=True)
-    assert errors == 0
-    assert checks == 16
-
-
-def test_bit_errors_awake_counts_a_wrong_starting_bit_once():
-    errors, _ = bit_errors(*awake_run(wrong_start=2), VDD, settle=1e-6, awake=True)
-    assert errors == 1
-
-
-def test_bit_errors_awake_counts_a_bgood_dip_as_two_edges():
-    errors, _ = bit_errors(*awake_run(bgood_drop=True), VDD, settle=1e-6, awake=True)
-    assert errors == 2
-
-
-def test_bit_errors_awake_fails_when_bgood_starts_low():
-    time, currents, outputs, bgood = awake_run()
-    with pytest.raises(MeasureError):
-        bit_errors(time, currents, outputs, np.where(time < 1e-6, 0.0, bgood), VDD, settle=1e-6, awake=True)
-
-
-def test_bit_errors_awake_is_not_fooled_by_a_run_that_woke_up():
-    errors, _ = bit_errors(*pattern_run(), VDD, settle=1e-6, awake=False)
-    assert errors == 0
-    with pytest.raises(MeasureError):
-        bit_errors(*pattern_run(), VDD, settle=1e-6, awake=True)
-
-
 def test_stable_intervals_split_at_steps():
     time = np.linspace(0, 10, 101)
     currents = np.vstack([np.where(time < 5, 1.0, 2.0)])

@@ -117,7 +117,7 @@ the corners and mismatch, and only a last line of `SIGNOFF PASS` is signed off. 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, plus the channel, analog and top levels |
-| `benches/` | ngspice testbench decks, `benches/lib/` with the photodiode, reference, loads, drivers, the time-step pacer and the node sets of the awake start, and `benches/crossings.toml` and `benches/plots.toml` for the range crossings and the datasheet plots |
+| `benches/` | ngspice testbench decks, `benches/lib/` with the photodiode, reference, loads, drivers, and the time-step pacer, and `benches/crossings.toml` and `benches/plots.toml` for the range crossings and the datasheet plots |
 | `layout/` | the klayout.db script that draws the averaging core, and the script that plots a layout for the documents |
 | `rtl/` | the wake-up sequencer, its testbenches and the synthesis script |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow, its constraints and the plot of the routed block |

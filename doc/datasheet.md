@@ -66,12 +66,13 @@ VDD brown-out detector, the IREF check and the detectors of the three bias rails
 0.2 us. Each rail detector needs real current in its rail to read good, so a dead rail or a supply that is still
 too low reads not-ok. BIAS_OK releases the clamps of the channels, the core and the comparators and enables the
 timer, a current-starved ring whose current is a copy of the mean photocurrent plus a floor of about 25 nA. The
-sequencer counts two synchroniser clocks and 32 more before it raises BGOOD and stops the timer. Because the timer
+sequencer counts two synchroniser clocks and 26 more before it raises BGOOD and stops the timer. Because the timer
 runs on the photocurrent, the count lasts longer at low light, where the channels settle more slowly (about
 4 us at 1 uA, 12 us to 19 us at 100 nA).
 
-PD high, a lost IREF or a supply below the brown-out trip (about 1.26 V falling and 1.41 V rising at tt) clears
-BIAS_OK, BGOOD and OUT at once, and the macro wakes again by itself once the supply is back. The rail detectors
+PD high, a lost IREF or a supply below the brown-out trip (about 1.21 V falling and 1.31 V rising at tt, at most
+1.44 V rising at any process, temperature and IREF) clears BIAS_OK, BGOOD and OUT at once and parks the timer
+within 10 ns in any phase of its clock, and the macro wakes again by itself once the supply is back. The rail detectors
 never clear the latch on their own, because the release of the channels kicks the cascode rails.
 
 In power-down the pins, SUM and every node C are at VSS, the mirror and cascode gates at VDD, the timer is parked

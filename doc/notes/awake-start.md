@@ -77,3 +77,15 @@ a wake-up reaches. The measurement counts one BGOOD rise before the dip, as it d
 `signoff sim` on the working tree before commit, eight runs at a time, the three corners gave no error, with
 BGOOD back 3.28 us (tt), 4.21 us (ss_cold) and 3.16 us (ff_hot) after the supply, in 17,179 to 18,462 time
 points and 200 s to 223 s each. The function testbench keeps the awake start.
+
+## The function testbench wakes first too
+
+With the matched timer and the BIAS_OK kill (timer matching note), the function testbench's awake start at
+ss_cold and 100 nA landed in a state with the timer running and BGOOD low, in the clean-clone CI run of commit
+fd83d27. Its first Newton attempt failed, and dynamic gmin stepping pulled every node away from the node sets
+into the DC point of a running ring (every ring node near 0.68 V, CLK high), where the sequencer's slave latches
+follow their masters. Node sets for the parked ring as well (n0 to n4, the RC nodes, the clock buffer, CLK and
+EN low) gave the same state. That run took 18.5 CPU minutes, because it then woke without the step pacer. The
+function testbench now starts in power-down, with PD falling at 1 us and the step pacer, and BGOOD rises within
+its first code at every light level. The node sets of the awake start and the awake mode of the bit check went
+with it, so no testbench starts from a state that a wake-up has not reached.

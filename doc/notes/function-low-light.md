@@ -27,5 +27,6 @@ beside their switches, and the long wire is the static HREF gate line.
 
 ## Superseded
 
-The function testbench now starts from the state after wake-up at its own light level (awake start note),
-so the dimming is gone from it. The two failures above stay as a record.
+The function testbench first started from the state after wake-up at its own light level, and now wakes from
+power-down at its own light level (awake start note), so the dimming is gone from it. The two failures above
+stay as a record.
