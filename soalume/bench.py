@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import dip
+from . import brownout, dip
 from .measure import (MeasureError, bit_errors, check_log, count_edges, crossings, decision_delays, read_wrdata,
                       sweep_trips, wake_time, worst)
 
@@ -165,7 +165,8 @@ def main(argv=None):
     kinds = {"function": lambda: function(settle=0.0), "wakeup": lambda: wakeup(settle=0.0),
              "startup": lambda: function(settle=0.0, name="startup.dat"), "delay": delay, "trip": trip,
              "clock": clock, "stability": stability, "log": run_log, "abort": abort,
-             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd())}
+             "dip": lambda: dip.figures_of_run(os.environ.get("SIGNOFF_DIR", "."), _vdd()),
+             "brownout": lambda: brownout.figures(read_wrdata(_path("brownout.dat"), brownout.NAMES))}
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m soalume.bench {{{','.join(kinds)}}}", file=sys.stderr)
         return 2

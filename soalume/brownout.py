@@ -1,15 +1,12 @@
 """Brown-out trips against the lowest supply at which the bits and the bias rails still hold.
 
-Reads brownout.dat from the brown-out testbench, a slow ramp of the supply from the corner's supply down and
-back, and prints the figures. Run as `python3 -m soalume.brownout` in SIGNOFF_DIR.
+Read from the brownout.dat that the brown-out testbench writes, a slow ramp of the supply from the corner's
+supply down and back, by `python3 -m soalume.bench brownout`.
 """
-
-import os
-import sys
 
 import numpy as np
 
-from .measure import MeasureError, check_log, crossings, read_wrdata
+from .measure import MeasureError, crossings
 
 NAMES = ["time", "vdd", "wrong", "brownout", "okp", "okpc", "vbnc"]
 RAILS = ["okp", "okpc"]
@@ -70,20 +67,3 @@ def figures(data):
             "lowest_good_v": lowest, "rails_lost_v": rails,
             "bits_margin_mv": (falling - lowest) * 1e3, "rails_margin_mv": (falling - rails) * 1e3}
 
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            check_log(handle.read(), "run.log")
-        values = figures(read_wrdata(os.path.join(folder, "brownout.dat"), NAMES))
-    except (MeasureError, OSError) as error:
-        print(f"soalume.brownout: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
