@@ -7,7 +7,7 @@ kit's numbers, and the plan was changed as shown before design began. A second r
 cases S1 to S3. No requirement was eased. The last column names the run that covers each case and gives its
 result; a result marked *schematic* came from transistor-level simulation of the schematic netlists with
 estimated wire loads, and *core extracted* means that the averaging core was simulated from its drawn layout
-while every other block stayed schematic. A later reading of the first landing added the cases R12 to R23.
+while every other block stayed schematic. A later reading of the first landing added the cases R12 to R23, and a reading of the signed-off version the cases R24 to R28 and R37 below (the others of that reading are not built yet).
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ while every other block stayed schematic. A later reading of the first landing a
        (``input_mirror_length.patch``) gave a decision delay of 1.33 us at ff_hot and 1.07 us at tt, and moved
        the model's ``tau_us`` at tt from 0.170 to 0.433; the clamp of the regulation amplifier with its gate on
        the wrong net (``rgc_clamp_gate.patch``) gave a phase margin of 10.9 degrees at ss_cold and 1 uA; one
-       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. The logic fault, the wake-up count compared against 30 (``wake_count.patch``), gave 7 failures of the sequencer's self-checking bench. In the clean-clone CI run of commit f61e748 each of the four is caught (faults check of both configurations).
+       threshold finger joined to SUM (``core_finger_to_diode.patch``) failed LVS. The logic fault, the wake-up count compared one clock early (``wake_count.patch``, against 24 since the count is 26), gave 7 failures of the sequencer's self-checking bench. In the clean-clone CI run of commit f61e748 each of the four is caught (faults check of both configurations).
    * - R21
      - minor
      - The stability bench printed 180 degrees whenever the loop gain at 1 Hz was below 0 dB, the model's
@@ -257,3 +257,64 @@ while every other block stayed schematic. A later reading of the first landing a
      - ``trim`` with ``--at imean=100n,5u --at code=7`` at every corner (``signoff sim`` on commit e3384f9,
        core from its extraction). Result: at 100 nA the error is +0.91 % to +1.85 % (the rising trip outside
        1.5 % at every corner), at 5 uA -0.32 % to +0.48 %.
+   * - R24
+     - serious
+     - The wake-up did not hold over mismatch. Six samples of the whole-circuit wake-up at ss_cold and 1 uA
+       took 4.54 us to 5.07 us, two over 5 us, and ten samples of the timer and sequencer alone spread the
+       count by a sigma of 0.50 us. The period rested on small mirrors and 0.3 um2 starvers.
+     - The count and the matching are traded together (timer matching note): every device that sets the
+       period is a unit of one geometry per kind, about seven times the old area, and the sequencer counts 26
+       clocks in place of 32 (28 edges with the synchroniser).
+     - ``timer_period_spread`` (30 samples of a four-period timer testbench at ss_cold and ff_hot, sigma/mean
+       at most 5 %) and ``wakeup_clock_count``. Result, clean-clone CI run of commit 81e30a7: sigma/mean of the period 3.42 % at ss_cold and 3.98 % at ff_hot;
+       every wake-up counted 28 edges. The whole-circuit wake-up at ss_cold and 1 uA with ten mismatch samples
+       (``signoff sim`` with a scratch row of ``samples = 10``, on the circuits of commit fd83d27, run once
+       outside CI): 3.81 us to 4.15 us, mean and three sigma 4.39 us, 28 edges and no false edge in every
+       sample. Ten samples of ``clock_count`` at ff_hot and 1.03 uA: mean less three sigma 2.90 us, twice the
+       channels' settling of 1.45 us (timer matching note, before the last 20 fF on the RC driver).
+   * - R25
+     - serious
+     - PD during the wake-up count left the clock running on stored charge for about 2 us, and a 444 uA spike
+       followed when the ring flipped.
+     - A new timer input, BIAS_OK, clears the enable latch at once in any phase. PD, a lost IREF and a
+       brown-out all clear BIAS_OK, and the sequencer is held cleared then.
+     - ``abort_park`` and ``abort_supply`` (``abort`` testbench: 100 nA, PD raised while CLK is high a few
+       clocks into the count, dark after PD). Result, clean-clone CI run of commit 81e30a7: CLK low 4.33 ns (tt), 6.61 ns (ss_cold) and 3.15 ns (ff_hot) after PD, and the largest supply current from 0.5 us after PD 0.113 uA, 0.093 uA and 0.233 uA.
+   * - R26
+     - serious
+     - The brown-out detector could keep a skewed part asleep at 1.62 V: rising trip 1.56 V with slow PMOS at
+       -40 C and IREF at 1.2 uA. With IREF at 0.8 uA the wake-up at ss_cold and 5 uA stopped at the release of
+       a bright pin.
+     - The sense device is W=4 L=10 against half of IREF, which takes about 0.1 V of overdrive off every trip
+       and clears BIAS_OK sooner in a fast dip (brown-out note). A capacitor on the pin clamp's delay node
+       keeps a bright pin from being pulled to -0.1 V at the release (wake-up stop note).
+     - ``signoff/soalume_brownout.toml`` (tt, ss, ff, sf, fs at -40 C and 105 C, IREF 0.8 uA and 1.2 uA,
+       twelve mismatch samples at the worst corner) and the ``dip`` row. Result, clean-clone CI run of commit
+       81e30a7: configuration SIGNOFF PASS, rising trip 1.106 V to 1.431 V over the twenty runs, 1.444 V at the mean and three sigma of the twelve samples at sf, -40 C and 1.2 uA, falling trip at least 249 mV above the highest supply at which a bit goes wrong, and no error in the dip at any corner. The falling trip lies up to 144 mV below our own rail criterion (a stretch row, missed). The wake-up rows at IREF 0.8 uA and 1.2 uA (``signoff sim`` of ``wakeup`` at the
+       three corners and three light levels, on the circuits of commit fd83d27, run once outside CI): 28 edges
+       and no false edge in all 18 runs, 4.16 us and 4.01 us at ss_cold and 1 uA, and the 5 uA runs ran
+       through (2.50 us at ss_cold and 0.8 uA). No row was added for IREF, because none of these came near a
+       limit.
+   * - R27
+     - moderate
+     - One ff_hot mismatch sample's hysteresis was 0.32 % against 0.62 % nominal.
+     - The run could not be rebuilt from any commit. A 60-sample run found one of the same kind, and it was the
+       DC sweep leaving its branch before the fold, not the circuit (hysteresis over mismatch note). The
+       mismatch testbench sweeps twice, half a step apart, and takes the wider loop.
+     - ``hysteresis_samples`` (30 samples at tt), ``hysteresis_samples_corners`` and ``mismatch_sigma_corners``
+       (10 samples at ss_cold and ff_hot). Result, clean-clone CI run of commit 81e30a7: hysteresis 0.559 % to 0.652 % over the 30 samples at tt, 0.520 % to 0.622 % and 0.589 % to 0.664 % over the 10 at ss_cold and ff_hot, and the trip-ratio sigma 1.39 % at tt, 1.17 % at ss_cold and 0.78 % at ff_hot.
+   * - R28
+     - serious
+     - The benches that started awake accepted a failed operating point.
+     - Every bench's post reads its run log and fails on a transient operating point, supply and power-down
+       included. The dip and function testbenches wake from power-down, and the node sets of the awake start
+       are gone (awake start note). The comparison of the supply before the dip with the supply after BGOOD
+       returns is not built yet.
+     - Tests of the log check (``tests/test_measure.py``, ``tests/test_dip.py``) and every whole-circuit row
+       in the clean-clone CI run of commit 81e30a7.
+   * - R37
+     - minor
+     - ``clock_count`` at tt with its own default step and no pacer counted 31 edges, not 34.
+     - The block testbench uses the step pacer by default. Every whole-circuit wake-up prints its count.
+     - ``clock_count`` at tt, ss_cold and ff_hot (``signoff sim``, timer matching note): 28 edges each.
+       ``wakeup_clock_count`` and ``wakeup_clock_count_range`` in the clean-clone CI run of commit 81e30a7.

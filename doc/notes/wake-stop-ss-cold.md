@@ -98,6 +98,6 @@ We tried these on copies of the deck outside the repository:
 
 An NMOS capacitor (XCC, W=1 L=1, about 8 fF) holds PCL when XCS opens, so PCL drops only to about 1.2 V
 and then ramps down at 1/8 of the bias unit as intended. `signoff sim` of the wake-up at ss_cold, 5 uA and
-IREF 0.8 uA then ran through to its end with no stop (the figures of that run are not kept, because the bias
-and timer were being changed at the time). The figures at both ends of IREF are in the brown-out and timer
-notes and in the README.
+IREF 0.8 uA then ran through to its end with no stop. On the circuits of commit fd83d27, with the matched timer
+and the wider brown-out sense, the wake-up at the three corners and three light levels with IREF at 0.8 uA and
+1.2 uA ran through in all 18 runs, 28 edges and no false edge each (2.50 us at ss_cold, 5 uA and 0.8 uA).
