@@ -279,7 +279,7 @@ while every other block stayed schematic. A later reading of the first landing a
      - A new timer input, BIAS_OK, clears the enable latch at once in any phase. PD, a lost IREF and a
        brown-out all clear BIAS_OK, and the sequencer is held cleared then.
      - ``abort_park`` and ``abort_supply`` (``abort`` testbench: 100 nA, PD raised while CLK is high a few
-       clocks into the count, dark after PD). Result, clean-clone CI run of commit 81e30a7: CLK low 4.33 ns (tt), 6.61 ns (ss_cold) and 3.15 ns (ff_hot) after PD, and the largest supply current from 0.5 us after PD 0.113 uA, 0.093 uA and 0.233 uA.
+       clocks into the count, dark after PD). Result, clean-clone CI run of commit 81e30a7: CLK low 4.33 ns (tt), 6.61 ns (ss_cold) and 3.15 ns (ff_hot) after PD, and the largest supply current from 0.5 us after PD 0.113 uA, 0.093 uA and 0.233 uA. Ten mismatch samples of the park time at ss_cold (``signoff sim`` with a scratch row, on commit 076328a, outside CI): 5.46 ns to 6.77 ns (aborted wake-up note).
    * - R26
      - serious
      - The brown-out detector could keep a skewed part asleep at 1.62 V: rising trip 1.56 V with slow PMOS at

@@ -17,15 +17,10 @@ VBNC_DROP = 0.05
 
 def _first_drop(vdd, flag):
     """Supply at the first point of a falling sweep where flag passes 0.5 upwards, or None."""
-    above = np.nonzero(flag > 0.5)[0]
-    if above.size == 0:
-        return None
-    index = int(above[0])
-    if index == 0:
+    if flag[0] > 0.5:
         raise MeasureError("the flag is already set at the top of the sweep")
-    v0, v1 = vdd[index - 1], vdd[index]
-    f0, f1 = flag[index - 1], flag[index]
-    return float(v0 + (0.5 - f0) * (v1 - v0) / (f1 - f0))
+    drops = crossings(-vdd, flag, 0.5, 1)
+    return float(-drops[0]) if drops.size else None
 
 
 def figures(data):

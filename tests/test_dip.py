@@ -140,57 +140,58 @@ def write_run(path):
     np.savetxt(path, np.array(columns).T)
 
 
-def test_main_reads_a_good_file(tmp_path, monkeypatch, capsys):
+SOLVED = "Doing analysis at TEMP = 27\n"
+
+
+def dip_folder(tmp_path, monkeypatch, log=SOLVED, supply=True):
+    """A run folder with a good dip.dat and, unless log is None, its run log."""
     write_run(tmp_path / "dip.dat")
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if supply:
+        monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    else:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    return tmp_path
+
+
+def test_main_reads_a_good_file(tmp_path, monkeypatch, capsys):
+    dip_folder(tmp_path, monkeypatch)
     assert bench.main(["dip"]) == 0
     assert "errors = 0" in capsys.readouterr().out
 
 
 def test_main_fails_without_a_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (dip_folder(tmp_path, monkeypatch) / "dip.dat").unlink()
     assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
-    write_run(tmp_path / "dip.dat")
-    lines = (tmp_path / "dip.dat").read_text().splitlines()
+    folder = dip_folder(tmp_path, monkeypatch)
+    lines = (folder / "dip.dat").read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
-    (tmp_path / "dip.dat").write_text("\n".join(lines) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (folder / "dip.dat").write_text("\n".join(lines) + "\n")
     assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_on_a_missing_column(tmp_path, monkeypatch):
-    write_run(tmp_path / "dip.dat")
-    table = np.loadtxt(tmp_path / "dip.dat")
-    np.savetxt(tmp_path / "dip.dat", table[:, :-2])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    folder = dip_folder(tmp_path, monkeypatch)
+    table = np.loadtxt(folder / "dip.dat")
+    np.savetxt(folder / "dip.dat", table[:, :-2])
     assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_without_the_supply_setting(tmp_path, monkeypatch):
-    write_run(tmp_path / "dip.dat")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    dip_folder(tmp_path, monkeypatch, supply=False)
     assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_after_a_transient_operating_point(tmp_path, monkeypatch):
-    write_run(tmp_path / "dip.dat")
-    (tmp_path / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    dip_folder(tmp_path, monkeypatch, log="Transient op started\nTransient op finished successfully\n")
     assert bench.main(["dip"]) == 1
 
 
 def test_main_fails_without_its_log(tmp_path, monkeypatch):
-    write_run(tmp_path / "dip.dat")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    dip_folder(tmp_path, monkeypatch, log=None)
     assert bench.main(["dip"]) == 1

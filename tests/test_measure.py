@@ -212,6 +212,7 @@ def test_bench_delay_picks_the_slower_edge(tmp_path, monkeypatch):
 
 def test_bench_fails_on_a_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "delay.dat").write_text("0 1e-6 0 0\n1e-6 x 1e-6 1.8\n")
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert bench.main(["delay"]) == 1
@@ -304,6 +305,7 @@ def clock_run(tmp_path, monkeypatch, ready_edge):
     bgood = ramp_edge(time, ready_at, width=0.5e-9) if ready_edge else np.zeros_like(time)
     bias_ok = ramp_edge(time, 0.7e-6, width=2e-9)
     np.savetxt(tmp_path / "clock.dat", np.column_stack([time, clk, time, bgood, time, bias_ok]))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
@@ -413,6 +415,7 @@ def write_wakeup(tmp_path, time, currents, outputs, bgood, pd):
     clk = np.where((time >= 2e-6) & (time < 3e-6) & (phase < 40e-9), VDD, 0.0)
     bias_ok = ramp_edge(time, 1.5e-6, width=2e-9)
     np.savetxt(tmp_path / "clock.dat", np.column_stack([time, clk, time, bgood, time, bias_ok]))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
 
 
 def test_bench_wakeup_reports_the_late_edge(tmp_path, monkeypatch):
@@ -484,5 +487,6 @@ def test_stability_below_unity_everywhere(tmp_path, monkeypatch):
 
 def test_stability_refuses_a_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "loop.dat").write_text("1 20 1 0\n10 x 10 -1\n")
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["stability"]) == 1

@@ -239,6 +239,7 @@ def test_bench_delay_fails_when_an_edge_is_missing(tmp_path, monkeypatch):
     time = np.linspace(0, 10e-6, 2001)
     stimulus = 0.8e-6 + 0.4e-6 * (((time > 1e-6) & (time < 5e-6)))
     write_columns(tmp_path / "delay.dat", time, stimulus, np.where(time > 1.5e-6, VDD, 0.0))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert bench.main(["delay"]) == 1
