@@ -302,7 +302,7 @@ while every other block stayed schematic. A later reading of the first landing a
        DC sweep leaving its branch before the fold, not the circuit (hysteresis over mismatch note). The
        mismatch testbench sweeps twice, half a step apart, and takes the wider loop.
      - ``hysteresis_samples`` (30 samples at tt), ``hysteresis_samples_corners`` and ``mismatch_sigma_corners``
-       (10 samples at ss_cold and ff_hot). Result, clean-clone CI run of commit 81e30a7: hysteresis 0.559 % to 0.652 % over the 30 samples at tt, 0.520 % to 0.622 % and 0.589 % to 0.664 % over the 10 at ss_cold and ff_hot, and the trip-ratio sigma 1.39 % at tt, 1.17 % at ss_cold and 0.78 % at ff_hot (below the 1.91 % and 1.29 % of the same testbench in the hysteresis over mismatch note; not run down, and the higher figures are the ones to design with).
+       (10 samples at ss_cold and ff_hot). Result, clean-clone CI run of commit 81e30a7: hysteresis 0.559 % to 0.652 % over the 30 samples at tt, 0.520 % to 0.622 % and 0.589 % to 0.664 % over the 10 at ss_cold and ff_hot, and the trip-ratio sigma 1.39 % at tt, 1.17 % at ss_cold and 0.78 % at ff_hot (below the 1.91 % and 1.29 % that the same testbench gave in the hysteresis over mismatch note, a difference not run down, and the higher figures are the ones to design with).
    * - R28
      - serious
      - The benches that started awake accepted a failed operating point.

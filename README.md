@@ -87,7 +87,8 @@ From the clean-clone CI run of commit 81e30a7. Every transistor-level figure sim
 
 The extreme-corner mismatch sigma in this run (1.17 % at ss_cold, 0.78 % at ff_hot, ten samples each) reads
 below the 1.91 % and 1.29 % that the same testbench gave over ten samples each in the hysteresis over mismatch
-note (circuit of commit d9335bb). The difference was not run down, and the higher figures are the ones to design with.
+note (circuit of commit d9335bb). The difference was not run down, and the higher figures are the ones to design
+with.
 
 The core configuration `signoff/soalume_core.toml` ends in `SIGNOFF PASS` in the same run: no DRC error in
 Magic's full rules or the kit's KLayout deck, an LVS match, and the threshold mirror ratio of the extracted core

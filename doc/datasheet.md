@@ -161,7 +161,8 @@ From the clean-clone CI run of commit 81e30a7. Every transistor-level figure sim
 
 The extreme-corner mismatch sigma in this run (1.17 % at ss_cold, 0.78 % at ff_hot, ten samples each) reads
 below the 1.91 % and 1.29 % that the same testbench gave over ten samples each in the hysteresis over mismatch
-note (circuit of commit d9335bb). The difference was not run down, and the higher figures are the ones to design with.
+note (circuit of commit d9335bb). The difference was not run down, and the higher figures are the ones to design
+with.
 
 The drawn core is judged on its own in `signoff/soalume_core.toml`: the threshold mirror ratio at code 7 and
 1 uA on the extracted netlist is 0.9974 to 0.9981 (1 +- 0.65 % allowed), with no DRC error in Magic's full
@@ -198,8 +199,8 @@ The contrast that a given yield needs follows from the mismatch sigma. A channel
 the mean reads wrong with a probability of about Q((c - e)/s), where s is the trip ratio sigma and e the
 systematic error left after trim plus half the hysteresis. The CI run gives s = 1.43 % (30 samples at tt,
 untrimmed), and e is 0.74 % at 1 uA as measured (0.44 % trip error and 0.30 % half hysteresis) or 1.8 % at the
-limits of the specification. The spread grows as the temperature falls. The hysteresis over mismatch note
-measured s = 1.91 % at ss_cold with the same testbench, so use that s at -40 C.
+limits of the specification. The spread is largest at the slow corner at -40 C, where the hysteresis over
+mismatch note measured s = 1.91 % with the same testbench, and that s is the one to use at -40 C.
 
 | Wrong bits per channel | c - e | Contrast with e = 0.74 % | Contrast with e = 1.8 % |
 |---|---|---|---|
